@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "common"))
@@ -11,10 +12,10 @@ import trimsearch  # noqa: E402
 from report import MeasureError  # noqa: E402
 
 # At -20 dBm a tone the outputs of LNA2 swing their whole quarter of the rail, and at
-# -35 dBm the products lie near the transient's numerical floor, so the tones sit between.
-LEVELS_DBM = (-28.0, -33.0)
+# -40 dBm the products near the transient's numerical floor, so the three tones sit between.
+LEVELS_DBM = (-30.0, -34.0, -38.0)
 # low-gain mode has about 10 dB less gain, so the same output swing needs 10 dB more
-LOW_GAIN_LEVELS_DBM = (-18.0, -23.0)
+LOW_GAIN_LEVELS_DBM = (-20.0, -24.0, -28.0)
 # two whole 10 ns periods of the 100 MHz tone spacing after 30 ns of settling
 WINDOW = (30e-9, 50e-9)
 
@@ -40,6 +41,12 @@ def intercept(name, word, high_gain, levels):
     run(name, "".join(lines))
     raw = os.path.join(folder, name + ".raw")
     result = iip3.from_raw([(level, raw, index) for index, level in enumerate(levels)], "outp,outn", *WINDOW)
+    for item in result.spectra:
+        print("%s: at %g dBm, IIP3 %.2f dBm, IM3 %.1f dBc, floor %.1f dB" % (
+            name, item.available_dbm, item.intercept_dbm(), max(item.im3_db) - max(item.fundamental_db), item.floor_db),
+            file=sys.stderr)
+    print("%s: fundamental slope %.3f, IM3 slope %.3f dB/dB" % (name, result.fundamental_slope, result.im3_slope),
+          file=sys.stderr)
     if not result.passed:
         raise MeasureError("%s: %s" % (name, "; ".join(result.failures)))
     return result.iip3_dbm
@@ -48,16 +55,22 @@ def intercept(name, word, high_gain, levels):
 def main():
     try:
         words = trim_table()
-        code = trimsearch.calibrated_code(trim_gains(words, True))
-        high = intercept("iip3_high", words[code], True, LEVELS_DBM)
+        calibrated = trimsearch.calibrated_code(trim_gains(words, True))
+        codes = trimsearch.judged_codes(calibrated)
+        with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+            futures = {code: pool.submit(intercept, "iip3_code%d" % code, words[code], True, LEVELS_DBM)
+                       for code in codes}
+            figures = {code: future.result() for code, future in futures.items()}
     except (DeckError, MeasureError, ValueError, OSError) as error:
         fail(str(error))
-    print("calibrated_code = %d" % code, file=sys.stderr)
-    print("iip3_dbm = %.3f" % high)
+    for code in codes:
+        print("trim code %d%s: IIP3 %.2f dBm" % (code, " (calibrated)" if code == calibrated else "", figures[code]),
+              file=sys.stderr)
+    print("iip3_dbm = %.3f" % min(figures.values()))
     # The low-gain figure feeds a stretch row only: a measurement that fails its own checks
     # leaves that row unmeasured, printed as such, and keeps the binding figure above.
     try:
-        low = intercept("iip3_low", words[code], False, LOW_GAIN_LEVELS_DBM)
+        low = intercept("iip3_low", words[calibrated], False, LOW_GAIN_LEVELS_DBM)
     except MeasureError as error:
         print("iip3_low_gain_dbm not measured: %s" % error, file=sys.stderr)
         return

@@ -15,20 +15,26 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", "")
     try:
         words = trim_table()
-        code = trimsearch.calibrated_code(trim_gains(words, True))
+        calibrated = trimsearch.calibrated_code(trim_gains(words, True))
+        codes = trimsearch.judged_codes(calibrated)
         # one floating generator so that inoise is referred to the whole 75 ohm source
-        body = circuit(vddd="{vddd}") + "VGEN GP GN dc 0 ac 1\n" + state(words[code], True, 0) + """.control
-noise v(outp,outn) VGEN lin 1 600e6 600e6
-set filetype=binary
-write nf.raw noise1.all
-.endc
-"""
-        run("nf", body)
-        figure = nf.from_raw(os.path.join(folder, "nf.raw"), 600e6)[0]
+        body = [circuit(vddd="{vddd}"), "VGEN GP GN dc 0 ac 1\n", state(words[calibrated], True, 0),
+                ".control\nset filetype=binary\n"]
+        # each one-point noise run adds one spectrum plot, noise1, noise2 and so on
+        for index, code in enumerate(codes):
+            body += ["alterparam seg%d=%d\n" % (bit, (words[code] >> bit) & 1) for bit in range(6)]
+            body.append("reset\nnoise v(outp,outn) VGEN lin 1 600e6 600e6\nwrite nf_code%d.raw noise%d.all\n"
+                        % (code, index + 1))
+        body.append(".endc\n")
+        run("nf", "".join(body))
+        figures = {code: nf.from_raw(os.path.join(folder, "nf_code%d.raw" % code), 600e6)[0] for code in codes}
     except (DeckError, MeasureError, ValueError, OSError) as error:
         fail(str(error))
-    print("calibrated_code = %d" % code, file=sys.stderr)
-    print("nf_db = %.3f" % figure)
+    for code in codes:
+        print("trim code %d%s: NF %.3f dB" % (code, " (calibrated)" if code == calibrated else "", figures[code]),
+              file=sys.stderr)
+    print("calibrated_code = %d" % calibrated, file=sys.stderr)
+    print("nf_db = %.3f" % max(figures.values()))
 
 
 if __name__ == "__main__":

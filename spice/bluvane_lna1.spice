@@ -44,6 +44,34 @@ XCCLN GLN INP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XRHP INP VMID VSS sky130_fd_pr__res_high_po w=0.35 l=22
 XRHN INN VMID VSS sky130_fd_pr__res_high_po w=0.35 l=22
 
+* OUTPUT CLAMPS
+* At 0 dBm an output that clips towards the pin puts VDD less the pin's low excursion across
+* MP1 or MN4. The upper outputs are held at or above about VMID by NMOS followers from VDD
+* and the lower ones at or below about VMID by PMOS followers to VSS, so the clamp current
+* never passes through the ladder. Each follower has its body on its source and copies a
+* replica diode whose source sits on VMID, so the onset tracks the threshold over corners.
+* At rest a follower sits about 0.85 V below its onset and is off.
+XMCUP VDD VBU OUTUP OUTUP sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=22 ps=22 ; 20 times the replica; twice as wide moved S11 by 0.6 dB
+CJCUP OUTUP VDD 15f
+XMCUN VDD VBU OUTUN OUTUN sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=22 ps=22 ; matches MCUP
+CJCUN OUTUN VDD 15f
+XMCLP VSS VBL OUTLP OUTLP sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=8.7 as=8.7 pd=32 ps=32 ; twice the NMOS width for a similar current
+CJCLP OUTLP VSS 18f
+XMCLN VSS VBL OUTLN OUTLN sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=8.7 as=8.7 pd=32 ps=32 ; matches MCLP
+CJCLN OUTLN VSS 18f
+
+* CLAMP REPLICAS
+* about 20 uA each; the two replica currents enter and leave VMID together, so the ladder
+* carries only their difference
+XRRU VDD VBU VSS sky130_fd_pr__res_high_po w=0.35 l=57 ; 62 kohm from VDD to about VMID + 0.55 V
+XMRU VBU VBU VMID VMID sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one twentieth of MCUP
+CJRU VMID VDD 2f
+XCBU VBU VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds VBU against the followers' overlap coupling
+XMRL VBL VBL VMID VMID sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one twentieth of MCLP
+CJRL VMID VSS 2f
+XRRL VBL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=57 ; 62 kohm to VSS, matches XRRU
+XCBL VBL VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; as XCBU
+
 * WIRE-LOAD ESTIMATES
 Cw1 INP VSS 15f
 Cw2 INN VSS 15f

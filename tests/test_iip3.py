@@ -32,7 +32,7 @@ class CubicStageTest(unittest.TestCase):
         cls.folder = cls.scratch.name
         spicerun.run_deck(os.path.join(CASES, "iip3_cubic.sp"), cls.folder)
         cls.raw = os.path.join(cls.folder, "iip3.raw")
-        cls.runs = [(-30.0, cls.raw, 0), (-35.0, cls.raw, 1)]
+        cls.runs = [(-30.0, cls.raw, 0), (-35.0, cls.raw, 1), (-40.0, cls.raw, 2)]
 
     @classmethod
     def tearDownClass(cls):
@@ -64,22 +64,25 @@ class CubicStageTest(unittest.TestCase):
         result = self.measure("ylin")
         self.assertFalse(result.passed)
         self.assertIn("numerical floor", " ".join(result.failures))
-        result = command("iip3.py", "--run", "-30", self.raw, "0", "--run", "-35", self.raw, "1", "--out", "ylin",
+        result = command("iip3.py", "--run", "-30", self.raw, "0", "--run", "-35", self.raw, "1", "--run", "-40", self.raw, "2",
+                         "--out", "ylin",
                          "--t0", str(WINDOW[0]), "--t1", str(WINDOW[1]), "--name", "iip3")
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("numerical floor", result.stderr)
         self.assertNotIn(" = ", result.stdout)
 
-    def test_one_level_is_not_enough(self):
-        with self.assertRaisesRegex(iip3.InterceptError, "two or more input levels"):
-            self.measure("ypos", self.runs[:1])
+    def test_two_levels_are_not_enough(self):
+        for runs in (self.runs[:1], self.runs[:2]):
+            with self.assertRaisesRegex(iip3.InterceptError, "3 or more input levels"):
+                self.measure("ypos", runs)
 
     def test_one_period_is_not_enough(self):
         with self.assertRaisesRegex(iip3.InterceptError, "two or more"):
             iip3.from_raw(self.runs, "ypos", 20e-9, 35e-9)
 
     def test_command_line(self):
-        result = command("iip3.py", "--run", "-35", self.raw, "1", "--run", "-30", self.raw, "0", "--out", "yneg",
+        result = command("iip3.py", "--run", "-35", self.raw, "1", "--run", "-40", self.raw, "2", "--run", "-30", self.raw, "0",
+                         "--out", "yneg",
                          "--t0", str(WINDOW[0]), "--t1", str(WINDOW[1]), "--name", "iip3")
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = [line.split(" = ") for line in result.stdout.splitlines() if " = " in line]
@@ -93,7 +96,8 @@ class CubicStageTest(unittest.TestCase):
             handle.write("Title: two tones\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: two\n")
         absent = os.path.join(self.folder, "absent.raw")
         for runs, message in (((absent, self.raw), "no such raw file"), ((self.raw, garbled), "truncated")):
-            result = command("iip3.py", "--run", "-30", runs[0], "--run", "-35", runs[1], "--out", "ypos",
+            result = command("iip3.py", "--run", "-30", runs[0], "--run", "-35", runs[1], "--run", "-40", self.raw, "2",
+                             "--out", "ypos",
                              "--t0", str(WINDOW[0]), "--t1", str(WINDOW[1]), "--name", "iip3")
             self.assertNotEqual(result.returncode, 0)
             self.assertIn(message, result.stderr)
@@ -117,7 +121,7 @@ class SyntheticSpectrumTest(unittest.TestCase):
 
     def spectra(self, low_dbc, high_dbc, im3_slope=3.0):
         result = []
-        for level in (-30.0, -35.0):
+        for level in (-30.0, -35.0, -40.0):
             time, wave = self.waveform(level, low_dbc, high_dbc, im3_slope)
             result.append(iip3.spectrum(time, wave, level, 10e-9, 30e-9))
         return result
@@ -133,6 +137,21 @@ class SyntheticSpectrumTest(unittest.TestCase):
         forward = iip3.intercept(self.spectra(-60, -70))
         backward = iip3.intercept(list(reversed(self.spectra(-60, -70))))
         self.assertAlmostEqual(forward.iip3_dbm, backward.iip3_dbm, places=9)
+
+    def test_floor_is_judged_on_the_followed_product(self):
+        # Product 0 is the larger one at -40 dBm and so the one followed; at -30 dBm it lies 5 dB over
+        # the floor while product 1 stands 40 dB clear. Only the followed product may decide.
+        def level(dbm, im3, floor):
+            return iip3.Spectrum(dbm, (dbm - 10.0, dbm - 10.0), im3, floor)
+
+        spectra = [level(-40.0, (-150.0, -165.0), -170.0), level(-35.0, (-135.0, -130.0), -150.0),
+                   level(-30.0, (-120.0, -85.0), -125.0)]
+        result = iip3.intercept(spectra)
+        self.assertFalse(result.passed)
+        self.assertIn("IM3 at -30 dBm is at the numerical floor (-120.0 dB", " ".join(result.failures))
+        clear = [level(-40.0, (-150.0, -165.0), -170.0), level(-35.0, (-135.0, -130.0), -150.0),
+                 level(-30.0, (-120.0, -85.0), -135.0)]
+        self.assertTrue(iip3.intercept(clear).passed, iip3.intercept(clear).failures)
 
     def test_wrong_slope_fails(self):
         result = iip3.intercept(self.spectra(-60, -70, im3_slope=2.0))

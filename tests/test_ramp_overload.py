@@ -146,8 +146,16 @@ class OverloadTest(unittest.TestCase):
     def test_states(self):
         words = list(range(100, 116))
         found = overload.states(words, 9)
-        self.assertEqual([label for label, _, _ in found], ["calibrated", "low_gain", "trim0", "trim15"])
-        self.assertEqual([(word, high) for _, word, high in found], [(109, True), (109, False), (100, True), (115, True)])
+        self.assertEqual([label for label, _, _ in found], ["trim8", "calibrated", "trim10", "low_gain", "trim0", "trim15"])
+        self.assertEqual([(word, high) for _, word, high in found],
+                         [(108, True), (109, True), (110, True), (109, False), (100, True), (115, True)])
+
+    def test_states_at_the_ends_of_the_range(self):
+        words = list(range(100, 116))
+        found = overload.states(words, 15)
+        self.assertEqual([label for label, _, _ in found], ["trim14", "calibrated", "low_gain", "trim0"])
+        found = overload.states(words, 1)
+        self.assertEqual([label for label, _, _ in found], ["trim0", "calibrated", "trim2", "low_gain", "trim15"])
 
 
 if __name__ == "__main__":

@@ -4,6 +4,8 @@ import sys
 import tempfile
 import unittest
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOOLS = os.path.join(ROOT, "tools")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -115,6 +117,52 @@ class KitDeviceTest(unittest.TestCase):
             self.assertNotEqual(result.returncode, 0)
             self.assertIn(message, result.stderr)
             self.assertNotIn(" = ", result.stdout)
+
+    def test_envelope_peaks_where_the_worst_does(self):
+        time, values = stress.envelope(self.transistors, self.plots[0], "peak 2.0")
+        index = int(np.argmax(values))
+        self.assertAlmostEqual(values[index], 2.0, delta=1e-3)
+        self.assertAlmostEqual(time[index], 2e-9, delta=1e-12)
+        record = stress.worst_in_plot(self.transistors, self.plots[1], "peak 1.9")
+        self.assertAlmostEqual(stress.envelope(self.transistors, self.plots[1], "peak 1.9")[1].max(), record.value, places=9)
+        with self.assertRaisesRegex(stress.StressError, "not in plot"):
+            stress.envelope(self.transistors, rawfile.read(self.partial)[0], "partial")
+
+
+class PeriodPeakTest(unittest.TestCase):
+    """A 1 V sine on a ramp from 0.5 V, period 1 ns: the peaks rise by the ramp's growth each period."""
+
+    def wave(self, periods=6, growth=0.01):
+        time = np.linspace(0, periods * 1e-9, periods * 200 + 1)
+        return time, 0.5 + growth * time / 1e-9 + np.sin(2 * np.pi * time / 1e-9)
+
+    def test_known_peaks(self):
+        time, values = self.wave()
+        peaks = stress.period_peaks(time, values, 1e-9)
+        self.assertEqual(len(peaks), 6)
+        for index, peak in enumerate(peaks):
+            self.assertAlmostEqual(peak, 1.5 + 0.01 * (index + 0.25), delta=2e-4)
+        self.assertEqual(len(stress.period_peaks(time, values, 2e-9)), 3)
+
+    def test_settling(self):
+        time, values = self.wave(growth=0.01)
+        self.assertFalse(stress.settled(stress.period_peaks(time, values, 1e-9), 1e-3))
+        time, values = self.wave(growth=0.0005)
+        self.assertTrue(stress.settled(stress.period_peaks(time, values, 1e-9), 1e-3))
+        # a falling peak counts as change as well as a rising one
+        time, values = self.wave(growth=-0.01)
+        self.assertFalse(stress.settled(stress.period_peaks(time, values, 1e-9), 1e-3))
+
+    def test_bad_input_fails(self):
+        time, values = self.wave()
+        with self.assertRaisesRegex(stress.StressError, "two or more"):
+            stress.period_peaks(time, values, 4e-9)
+        with self.assertRaisesRegex(stress.StressError, "not positive"):
+            stress.period_peaks(time, values, 0.0)
+        with self.assertRaisesRegex(stress.StressError, "values against"):
+            stress.period_peaks(time, values[:-1], 1e-9)
+        with self.assertRaisesRegex(stress.StressError, "two or more"):
+            stress.settled([1.0], 1e-3)
 
 
 if __name__ == "__main__":

@@ -44,6 +44,14 @@ class CalibratedCode(unittest.TestCase):
         with self.assertRaises(ValueError):
             trimsearch.calibrated_code([float("nan")] * 16)
 
+    def test_judged_codes(self):
+        self.assertEqual(trimsearch.judged_codes(8), [7, 8, 9])
+        self.assertEqual(trimsearch.judged_codes(0), [0, 1])
+        self.assertEqual(trimsearch.judged_codes(15), [14, 15])
+        for bad in (-1, 16, 8.0, "8", None, True):
+            with self.assertRaises(ValueError):
+                trimsearch.judged_codes(bad)
+
     def test_command_line(self):
         tool = os.path.join(os.path.dirname(__file__), "..", "tools", "trimsearch.py")
         with tempfile.TemporaryDirectory() as folder:

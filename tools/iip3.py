@@ -12,6 +12,7 @@ TONES_HZ = (400e6, 500e6)
 FUNDAMENTAL_SLOPE = (1.0, 0.1)  # dB/dB, nominal and tolerance
 IM3_SLOPE = (3.0, 0.3)
 FLOOR_MARGIN_DB = 10.0
+MINIMUM_LEVELS = 3  # two points always fit a line, so a third one tests the slope
 DYNAMIC_RANGE_DB = 150.0  # below the tones by more than this, a product is taken as rounding, never distortion
 
 
@@ -83,13 +84,13 @@ def _slope(inputs, outputs):
 
 
 def intercept(spectra):
-    """IIP3 from runs at two or more input levels, with the slope and floor checks applied.
+    """IIP3 from runs at three or more input levels, with the slope and floor checks applied.
 
     At each level IIP3 = P_avail + (P_fund - P_IM3) / 2, with P_fund the mean of the two tones in dB and
     P_IM3 the larger product, and the lowest value over the levels is kept.
     """
-    if len(spectra) < 2:
-        raise InterceptError("IIP3 needs runs at two or more input levels")
+    if len(spectra) < MINIMUM_LEVELS:
+        raise InterceptError(f"IIP3 needs runs at {MINIMUM_LEVELS} or more input levels")
     spectra = sorted(spectra, key=lambda item: item.available_dbm)
     inputs = [item.available_dbm for item in spectra]
     if inputs[-1] - inputs[0] < 1.0:
@@ -101,9 +102,10 @@ def intercept(spectra):
     im3_slope = _slope(inputs, [item.im3_db[product] for item in spectra])
     failures = []
     for item in spectra:
-        margin = max(item.im3_db) - item.floor_db
+        # the product whose slope is fitted is the one that must stand clear of the floor
+        margin = item.im3_db[product] - item.floor_db
         if margin < FLOOR_MARGIN_DB:
-            failures.append(f"IM3 at {item.available_dbm:g} dBm is at the numerical floor ({max(item.im3_db):.1f} dB "
+            failures.append(f"IM3 at {item.available_dbm:g} dBm is at the numerical floor ({item.im3_db[product]:.1f} dB "
                             f"against a floor of {item.floor_db:.1f} dB, {FLOOR_MARGIN_DB:g} dB above it needed)")
     nominal, tolerance = FUNDAMENTAL_SLOPE
     if abs(fundamental_slope - nominal) > tolerance:
@@ -142,7 +144,7 @@ def _runs(items):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Two-tone IIP3 from transient runs at two or more input levels.")
+    parser = argparse.ArgumentParser(description="Two-tone IIP3 from transient runs at three or more input levels.")
     parser.add_argument("--run", nargs="+", action="append", required=True, metavar="ITEM",
                         help="available power per tone in dBm, raw file, and optionally the plot")
     parser.add_argument("--out", required=True, help="output node or node pair")

@@ -70,10 +70,8 @@ def read_listing(path):
     return transistors
 
 
-def worst_in_plot(transistors, plot, run_label):
-    """The largest |Vgs|, |Vds| or |Vgd| of any transistor at any point of one plot."""
-    if plot.is_complex:
-        raise StressError(f"{run_label}: plot '{plot.name}' is an AC run, not a transient or operating point")
+def _node_reader(plot, run_label):
+    """Node voltages of one plot by name, read once each; a node missing from the plot fails."""
     nodes = {}
 
     def voltage(name, transistor):
@@ -82,6 +80,15 @@ def worst_in_plot(transistors, plot, run_label):
                 raise StressError(f"{run_label}: node {name} of {transistor.device} is not in plot '{plot.name}'")
             nodes[name] = plot.node(name)
         return nodes[name]
+
+    return voltage
+
+
+def worst_in_plot(transistors, plot, run_label):
+    """The largest |Vgs|, |Vds| or |Vgd| of any transistor at any point of one plot."""
+    if plot.is_complex:
+        raise StressError(f"{run_label}: plot '{plot.name}' is an AC run, not a transient or operating point")
+    voltage = _node_reader(plot, run_label)
 
     best = None
     for transistor in transistors:
@@ -96,6 +103,52 @@ def worst_in_plot(transistors, plot, run_label):
     value, device, pair, index = best
     timed = plot.names[0].lower() == "time"
     return Record(value, device, pair, float(plot.scale[index]) if timed else None, run_label)
+
+
+def envelope(transistors, plot, run_label):
+    """The largest |Vgs|, |Vds| or |Vgd| over every transistor at each point of one transient."""
+    if plot.is_complex or plot.names[0].lower() != "time":
+        raise StressError(f"{run_label}: plot '{plot.name}' is not a transient")
+    if not transistors:
+        raise StressError(f"{run_label}: no transistor to scan")
+    voltage = _node_reader(plot, run_label)
+
+    largest = None
+    for transistor in transistors:
+        drain = voltage(transistor.drain, transistor)
+        gate = voltage(transistor.gate, transistor)
+        source = voltage(transistor.source, transistor)
+        for difference in (gate - source, drain - source, gate - drain):
+            magnitude = np.abs(difference)
+            largest = magnitude if largest is None else np.maximum(largest, magnitude)
+    return np.asarray(plot.scale, dtype=float), largest
+
+
+def period_peaks(time, values, period):
+    """Peak of VALUES in each whole period from time zero; a part period at the end is left out."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not period > 0:
+        raise StressError(f"period {period} s is not positive")
+    if time.size != values.size or time.size < 2:
+        raise StressError(f"{values.size} values against {time.size} times")
+    count = int(np.floor(time[-1] / period * (1 + 1e-9)))
+    if count < 2:
+        raise StressError(f"the run holds {count} whole period of {period:g} s; two or more are needed")
+    peaks = []
+    for index in range(count):
+        inside = (time >= index * period) & (time <= (index + 1) * period)
+        if not inside.any():
+            raise StressError(f"no point in period {index + 1}")
+        peaks.append(float(values[inside].max()))
+    return peaks
+
+
+def settled(peaks, tolerance):
+    """True once the last period's peak differs from the one before by less than TOLERANCE."""
+    if len(peaks) < 2:
+        raise StressError("settling needs two or more period peaks")
+    return abs(peaks[-1] - peaks[-2]) < tolerance
 
 
 def worst_of(records):

@@ -22,6 +22,13 @@ def calibrated_code(gains, threshold_db=THRESHOLD_DB):
     return code
 
 
+def judged_codes(code):
+    """The calibrated code and both neighbours inside 0 to 15, because offsets can move the search one code."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise ValueError("trim code %r is not one of 0 to %d" % (code, CODES - 1))
+    return [item for item in (code - 1, code, code + 1) if 0 <= item < CODES]
+
+
 def read_table(path):
     gains = {}
     with open(path) as handle:

@@ -25,5 +25,9 @@ alterparam pin_dbm=-35
 reset
 tran 2p 40n 0 2p
 write iip3.raw v(x) v(ypos) v(yneg) v(ylin)
+alterparam pin_dbm=-40
+reset
+tran 2p 40n 0 2p
+write iip3.raw v(x) v(ypos) v(yneg) v(ylin)
 .endc
 .end
