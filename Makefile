@@ -11,7 +11,7 @@ IVERILOG := iverilog -g2012 -Wall
 RTL := rtl/bluvane_trim_pkg.sv rtl/bluvane_cal.sv
 THICK := g5v0|03v3|05v0|10v5|16v0|20v0
 
-.PHONY: all netlist rtl cosim thin test unit logic signoff cal pending plots clean
+.PHONY: all netlist rtl cosim thin test unit logic signoff cal pending plots crossings clean
 
 all: thin netlist rtl cosim
 
@@ -87,6 +87,19 @@ cal: all
 # tools/plots.py writes the PNG files in doc/plots from the last signoff run.
 plots:
 	cd tools && python3 plots.py ../$(BUILD)/signoff/bluvane ../doc/plots
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# Run once outside CI; doc/crossings.rst records the results.
+CROSSINGS := signoff/crossings/bluvane_crossings.toml
+CROSSING_CORNERS := ss_hot,ss_cold_high_supply,ff_cold,ff_hot_low_supply,ss_low_rc,ff_high_rc
+CROSSING_BENCHES := trim s11 atten startup envdet comp lvlshift offset
+
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	signoff sim --out $(BUILD)/crossings/blocks $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	  | tee $(BUILD)/crossings/blocks.log
+	signoff sim --out $(BUILD)/crossings/overload $(CROSSINGS) overload --corner ss_cold_high_supply \
+	  | tee $(BUILD)/crossings/overload.log
 
 clean:
 	rm -rf $(BUILD)
