@@ -12,19 +12,19 @@ import trimsearch  # noqa: E402
 from report import MeasureError  # noqa: E402
 
 # At -20 dBm a tone the outputs of LNA2 swing their whole quarter of the rail, and at
-# -40 dBm the products near the transient's numerical floor, so the three tones sit between.
+# -40 dBm the products lie near the transient's numerical floor, so the three levels sit between.
 LEVELS_DBM = (-30.0, -34.0, -38.0)
 # low-gain mode has about 10 dB less gain, so the same output swing needs 10 dB more
 LOW_GAIN_LEVELS_DBM = (-20.0, -24.0, -28.0)
 # two whole 10 ns periods of the 100 MHz tone spacing after 30 ns of settling
 WINDOW = (30e-9, 50e-9)
 
+# The tones rise under a raised-cosine envelope over the first 10 ns. Started abruptly they ring
+# LNA2's AC-coupled feedback networks, whose tail of about 100 ns leaks into every bin of the window.
 TONES = """.param level=-28
 .param tone={sqrt(8*75*pwr(10, (level - 30)/10))/2}
-VGP1 GP GPA dc 0 sin(0 {tone} 400e6)
-VGP2 GPA SC dc 0 sin(0 {tone} 500e6)
-VGN1 SC GNA dc 0 sin(0 {tone} 400e6)
-VGN2 GNA GN dc 0 sin(0 {tone} 500e6)
+BGP GP SC V = {tone}*(time < 10n ? 0.5*(1 - cos(pi*time/10n)) : 1)*(sin(2*pi*400e6*time) + sin(2*pi*500e6*time))
+BGN SC GN V = {tone}*(time < 10n ? 0.5*(1 - cos(pi*time/10n)) : 1)*(sin(2*pi*400e6*time) + sin(2*pi*500e6*time))
 """
 
 

@@ -119,12 +119,22 @@ class SyntheticSpectrumTest(unittest.TestCase):
                 + low * np.cos(2 * np.pi * 300e6 * time) + high * np.cos(2 * np.pi * 600e6 * time))
         return time, wave
 
-    def spectra(self, low_dbc, high_dbc, im3_slope=3.0):
+    def spectra(self, low_dbc, high_dbc, im3_slope=3.0, extra=None):
         result = []
         for level in (-30.0, -35.0, -40.0):
             time, wave = self.waveform(level, low_dbc, high_dbc, im3_slope)
+            if extra is not None:
+                wave = wave + extra(time)
             result.append(iip3.spectrum(time, wave, level, 10e-9, 30e-9))
         return result
+
+    def test_spur_beside_a_product_is_floor(self):
+        # a spur 50 MHz from the 300 MHz product, 3 dB under it at the lowest level
+        spur = 10 ** ((-40 + 30) / 20) * 0.1 * 10 ** ((-60 - 20 - 3) / 20)
+        spectra = self.spectra(-60, -70, extra=lambda time: spur * np.cos(2 * np.pi * 350e6 * time))
+        result = iip3.intercept(spectra)
+        self.assertFalse(result.passed)
+        self.assertIn("IM3 at -40 dBm is at the numerical floor", " ".join(result.failures))
 
     def test_worse_product_is_used(self):
         # IM3 of -60 dBc at -30 dBm gives IIP3 = -30 + 60 / 2 = 0 dBm
