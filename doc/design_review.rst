@@ -115,3 +115,128 @@ and the test or run that covers it. Rows marked *open* stand in signoff/pending.
      - The cal bench has no AC run; its reference is ten times the pin voltage through a delay
        line.
      - cal bench at every corner and sample.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed as netlists and waveforms, and the faults below were found with
+their failing cases. Figures are from the schematic, with the attenuator extracted from its
+layout, and each names the bench that gives it; rows marked *open* stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - LNA1's stack midpoint is the pin, so its devices see VDD/2 plus the pin excursion; at
+       0 dBm and fast_hot MP1P reached 1.892 V.
+     - serious
+     - LNA1's outputs are clamped on their VMID side by source followers from the rails, whose
+       onsets copy a replica diode on VMID. The worst LNA1 device at 0 dBm falls to 1.78 V at
+       fast_hot. S11 moves by 0.19 to 0.31 dB (more than the 0.1 dB aimed at, with over 3.6 dB
+       left to the limit) and NF by 0.014 dB at the calibrated code.
+     - overload bench, project row lna1_stress_0dbm at every corner; crossings table (ss,
+       -40 C, 3.45 V); s11 and nf benches.
+   * - FC2
+     - In high-gain mode the low-gain string hung off LNA2's output behind its open mode
+       switch; its OFF switches rectified and xsl0 reached 2.10 V at 0 dBm.
+     - serious
+     - The low-gain string has its own six gate lines (SEGL), held at one word in high-gain
+       mode, cut switches at both ends with their coupling capacitors on the stage side, and a
+       resistive DC path for every node.
+     - overload bench in every state; cal bench stress row.
+   * - FC3
+     - LNA2's switch channels sat wherever the outputs sat: an ON low-gain switch had |Vgs|
+       1.877 V at the pilot at fast_hot, and a trim switch reached 1.938 V on the 1 us
+       ramp-down at slow_cold.
+     - serious
+     - Each feedback network is AC-coupled at both ends, and its ends sit on their quarter
+       point (VQ3 or VQ1) through res_high_po. The ramp bench runs high gain at trims 0, 8 and
+       15 and low gain.
+     - ramp bench at every corner.
+   * - FC4
+     - The cal bench built the reference from an ideal sense of the pins, so the match error
+       never reached the calibration.
+     - serious
+     - REFP and REFN come from their own 600 MHz sources through 50 ohm a side, at ten times
+       the pilot's matched pin amplitude, with the phase a parameter. The output detector's
+       skew takes the match error's mean.
+     - cal bench at every corner and under mismatch; reference phase at 0, 45 and 90 degrees
+       (doc/notes/calibration-reference.rst).
+   * - FC5
+     - The untrimmed gain was read across the reset release.
+     - moderate
+     - Trim 8 is held for a settled window before start.
+     - cal bench, gain_before_trim against the trim bench's gain at trim 8.
+   * - FC6
+     - The untrimmed gain spent the trim range on one side (17.9 dB at fast_hot, 20.1 dB at
+       tt).
+     - serious
+     - LNA2's feedback strings are rescaled so that the gain at trim 8 lies inside 17.75 to
+       23.25 dB; project rows trim_range_up and trim_range_down at 1.0 dB.
+     - trim bench at every corner and at the crossings.
+   * - FC7
+     - The detector difference moved 6.5 mV per dB, so the diode pair's offset alone was
+       0.5 dB at 3 sigma.
+     - serious
+     - Identical RF gain cells (NMOS pairs with resistor loads, gain about 2.2) sit ahead of
+       both detectors.
+     - offset bench, project row chain_offset (3 sigma of 30 fixed-seed samples, at most
+       0.35 dB); envdet bench, project row detector_slope.
+   * - FC8
+     - comp_errors, comp_offset_mv, compare_errors and ramp_state_errors gated nothing.
+     - moderate
+     - Project rows on each, printed as numbers.
+     - comp, envdet and lvlshift benches at every corner.
+   * - FC9
+     - The cal bench's trapezoidal integration rang on the comparator's stack nodes.
+     - moderate
+     - Gear integration in the cal bench.
+     - cal_stress at every corner.
+   * - FC10
+     - nf, iip3 and overload judged one calibrated code taken from an AC copy of the search.
+     - moderate
+     - Each judges the calibrated code and both neighbours and keeps the worst.
+     - nf, iip3 and overload benches; tests of the neighbour rule.
+   * - FC11
+     - The overload peak was still rising after 12 periods, and 860 MHz was not run.
+     - moderate
+     - Each state runs until the last period's peak stress is within 1 mV of the one before
+       (up to 128 periods) and fails while it still moves; 860 MHz is added.
+     - overload bench; tests of the period-peak rule.
+   * - FC12
+     - With one segment word for both strings the low-gain drop ran from 6.0 to 13.0 dB.
+     - serious
+     - A second 16-entry table in the RTL drives SEGL.
+     - trim bench rows low_gain_drop_min, low_gain_drop_max and low_gain_step_min at every
+       corner.
+   * - FC13
+     - power.sp passed after a failed operating point, and start-up windows of 10 % of VDD
+       passed a stage 0.3 V off.
+     - moderate
+     - The power bench fails on a failed operating point; every start-up window is 5 % of VDD.
+     - power and startup benches.
+   * - FC14
+     - The IIP3 fit rested on two levels and checked the floor on the larger product.
+     - moderate
+     - Three levels 4 dB apart, the floor checked on the product that is followed, and tones
+       that rise under a 10 ns envelope so that LNA2's slow coupling networks leave no tail in
+       the window.
+     - iip3 bench; tests of the three-level fit and the followed product's floor.
+   * - FC15
+     - A bootstrapped gate with a 5 ns time constant lagged its channel by 18 % at 170 MHz.
+     - moderate
+     - Every bootstrapped gate has a time constant of 25 ns or more (about 30 ns in LNA2,
+       28 ns at the attenuator's taps), settling within the 9-cycle wait.
+     - overload bench at 170 MHz; doc/notes/atten-bootstrap.rst.
+   * - FC16
+     - At ff and -40 C the comparator's reset edge pushed a buffer output 53 mV below ground.
+     - serious
+     - See doc/notes/comparator-overshoot.rst.
+     - comp bench rows comp_stress, comp_above_vddd and comp_below_vss at every corner and at
+       the cold crossing.
