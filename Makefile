@@ -11,9 +11,9 @@ IVERILOG := iverilog -g2012 -Wall
 RTL := rtl/bluvane_trim_pkg.sv rtl/bluvane_cal.sv
 THICK := g5v0|03v3|05v0|10v5|16v0|20v0
 
-.PHONY: all netlist rtl cosim thin test unit logic signoff cal pending plots clean
+.PHONY: all netlist rtl cosim thin layout test unit logic signoff cal pending plots clean
 
-all: thin netlist rtl cosim
+all: thin netlist rtl cosim layout
 
 # THIN-OXIDE RULE
 thin:
@@ -44,6 +44,19 @@ cosim: $(BUILD)/cosim/bluvane_cal.vvp
 
 $(BUILD)/cosim/bluvane_cal.vvp: $(RTL) bench/cosim/bluvane_cal_cosim.sv bench/cosim/bluvane_cal_cosim.spice tools/cosim_build.sh
 	bash tools/cosim_build.sh
+
+# ATTENUATOR LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/bluvane_atten.gds doc/plots/atten_layout.png
+
+$(BUILD)/layout/bluvane_atten.gds: layout/bluvane_atten.tcl
+	mkdir -p $(BUILD)
+	$(MAGIC) layout/bluvane_atten.tcl > $(BUILD)/layout.log 2>&1 || { tail -n 20 $(BUILD)/layout.log; exit 1; }
+	test -s $@
+
+doc/plots/atten_layout.png: $(BUILD)/layout/bluvane_atten.gds layout/plot_layout.py
+	$${PYTHON_EXE:-python3} layout/plot_layout.py $< $@
 
 # TESTS
 # Each step records one result line; the summary is the README's closing line.

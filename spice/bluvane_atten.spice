@@ -41,26 +41,26 @@ XRB3P N3P VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRB4P N4P VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRB5P N5P VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * tap switches: 4 um keeps off-state coupling to the bus near 1 fF; the on-resistance is common to every code
-* bootstrap: about 90 kohm (two 49 um fingers) into a 12 x 12 um MIM gives tau near 27 ns, so the
+* bootstrap: about 87 kohm (two 49 um fingers) into a 12 x 12 um MIM gives tau near 26 ns, so the
 * gate tracks its channel within 4 % at 170 MHz and settles well inside the 225 ns search wait.
 * 220 kohm into an 8 x 8 um MIM (tau near 30 ns) pulled step 5 down to 5.63 dB at fast_hot.
 XMT0P OUTP GS0P N0P VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRG0P G0 GS0P VSS sky130_fd_pr__res_high_po w=0.35 l=97.09
+XRG0P G0 GS0P VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB0P GS0P N0P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMT1P OUTP GS1P N1P VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRG1P G1 GS1P VSS sky130_fd_pr__res_high_po w=0.35 l=97.09
+XRG1P G1 GS1P VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB1P GS1P N1P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMT2P OUTP GS2P N2P VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRG2P G2 GS2P VSS sky130_fd_pr__res_high_po w=0.35 l=97.09
+XRG2P G2 GS2P VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB2P GS2P N2P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMT3P OUTP GS3P N3P VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRG3P G3 GS3P VSS sky130_fd_pr__res_high_po w=0.35 l=97.09
+XRG3P G3 GS3P VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB3P GS3P N3P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMT4P OUTP GS4P N4P VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRG4P G4 GS4P VSS sky130_fd_pr__res_high_po w=0.35 l=97.09
+XRG4P G4 GS4P VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB4P GS4P N4P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMT5P OUTP GS5P N5P VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRG5P G5 GS5P VSS sky130_fd_pr__res_high_po w=0.35 l=97.09
+XRG5P G5 GS5P VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB5P GS5P N5P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * isolated p-wells of the taps on VQ1, deep n-well on VQ3; linear junction estimate as in bluvane_lna1
 CJP VQ1 VQ3 20f
@@ -93,26 +93,26 @@ XRB3N N3N VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRB4N N4N VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRB5N N5N VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * tap switches: 4 um keeps off-state coupling to the bus near 1 fF; the on-resistance is common to every code
-* bootstrap: about 90 kohm (two 49 um fingers) into a 12 x 12 um MIM gives tau near 27 ns, so the
+* bootstrap: about 87 kohm (two 49 um fingers) into a 12 x 12 um MIM gives tau near 26 ns, so the
 * gate tracks its channel within 4 % at 170 MHz and settles well inside the 225 ns search wait.
 * 220 kohm into an 8 x 8 um MIM (tau near 30 ns) pulled step 5 down to 5.63 dB at fast_hot.
 XMT0N OUTN GS0N N0N VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRG0N G0 GS0N VSS sky130_fd_pr__res_high_po w=0.35 l=97.09
+XRG0N G0 GS0N VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB0N GS0N N0N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMT1N OUTN GS1N N1N VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRG1N G1 GS1N VSS sky130_fd_pr__res_high_po w=0.35 l=97.09
+XRG1N G1 GS1N VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB1N GS1N N1N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMT2N OUTN GS2N N2N VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRG2N G2 GS2N VSS sky130_fd_pr__res_high_po w=0.35 l=97.09
+XRG2N G2 GS2N VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB2N GS2N N2N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMT3N OUTN GS3N N3N VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRG3N G3 GS3N VSS sky130_fd_pr__res_high_po w=0.35 l=97.09
+XRG3N G3 GS3N VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB3N GS3N N3N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMT4N OUTN GS4N N4N VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRG4N G4 GS4N VSS sky130_fd_pr__res_high_po w=0.35 l=97.09
+XRG4N G4 GS4N VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB4N GS4N N4N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMT5N OUTN GS5N N5N VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRG5N G5 GS5N VSS sky130_fd_pr__res_high_po w=0.35 l=97.09
+XRG5N G5 GS5N VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB5N GS5N N5N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * isolated p-wells of the taps on VQ1, deep n-well on VQ3; linear junction estimate as in bluvane_lna1
 CJN VQ1 VQ3 20f
