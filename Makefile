@@ -50,10 +50,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: $(BUILD)/layout/bluvane_atten.gds doc/plots/atten_layout.png
 
-$(BUILD)/layout/bluvane_atten.gds: layout/bluvane_atten.tcl
+# The drawn level shifter is compared with its schematic less the wire-load estimates, which
+# its extraction replaces. The schematic keeps them for the shifters that are not drawn.
+$(BUILD)/layout/bluvane_atten.gds: layout/bluvane_atten.tcl spice/bluvane_lvlshift.spice
 	mkdir -p $(BUILD)
 	$(MAGIC) layout/bluvane_atten.tcl > $(BUILD)/layout.log 2>&1 || { tail -n 20 $(BUILD)/layout.log; exit 1; }
-	test -s $@
+	test -s $@ && test -s $(BUILD)/layout/bluvane_lvlshift.gds
+	grep -v '^Cw' spice/bluvane_lvlshift.spice > $(BUILD)/layout/bluvane_lvlshift.spice
+	grep -q '^XMN6B ' $(BUILD)/layout/bluvane_lvlshift.spice
 
 doc/plots/atten_layout.png: $(BUILD)/layout/bluvane_atten.gds layout/plot_layout.py
 	$${PYTHON_EXE:-python3} layout/plot_layout.py $< $@

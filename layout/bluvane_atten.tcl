@@ -69,8 +69,13 @@ proc pin {name index layer x y} {
 
 # DEVICES FROM THE KIT GENERATORS
 device unit_mim sky130_fd_pr__cap_mim_m3_1 {w 12 l 12}
+device shunt_mim sky130_fd_pr__cap_mim_m3_1 {w 11 l 11}
+device last_shunt_mim sky130_fd_pr__cap_mim_m3_1 {w 11.25 l 11.25}
+device term_mim sky130_fd_pr__cap_mim_m3_1 {w 12.9 l 12.9}
 device decap_mim sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}
-device tap_switch sky130_fd_pr__nfet_01v8 {w 4 l 0.15}
+# The tap switch has metal on the lower part of one diffusion strip and the upper part of the
+# other, which keeps the off-state coupling from each ladder node to the output bus down.
+device tap_switch sky130_fd_pr__nfet_01v8 {w 4 l 0.15 viasrc -25 viadrn +25}
 device bias_res sky130_fd_pr__res_high_po_0p35 {l 100}
 device boot_res sky130_fd_pr__res_high_po_0p35 {l 49 nx 2 snake 1}
 device input_res sky130_fd_pr__res_high_po_0p35 {l 88}
@@ -86,7 +91,7 @@ device ls_plvt042 sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 0.35 viagb 100}
 
 # LEVEL SHIFTER
 # One row of NMOS, one row of PMOS turned over, and a channel of M3 tracks between them.
-load bluvane_lvlshift -silent
+load lvlshift_tree -silent
 set tracks {VSS INF INB FOOT CASC LATCH VMID VQ1 LATCHB CASCB FOOTB OUT OUTB VDDD VQ3}
 set track_left -2.0
 set track_right 70.0
@@ -174,13 +179,17 @@ to_track 65.0 $input_y INF
 set ls_in_x -25.0
 set ls_in_y $input_y
 
+area -25.1 [expr {$input_y - 0.1}] -24.9 [expr {$input_y + 0.1}]
+label IN c m2
+port make 1
+set index 2
 foreach net {OUT OUTB VDDD VQ1 VMID VQ3 VSS} {
     area 69.6 [expr {$track_y($net) - 0.1}] 69.8 [expr {$track_y($net) + 0.1}]
     label $net c m3
+    port make $index
+    incr index
 }
-area -25.1 [expr {$input_y - 0.1}] -24.9 [expr {$input_y + 0.1}]
-label IN c m2
-save bluvane_lvlshift
+save lvlshift_tree
 
 # LADDER HALF
 # The P half as drawn; the N half is the same cell turned through 180 degrees about the
@@ -191,13 +200,15 @@ set row_y 9.0
 set dummy_y 24.0
 proc column_x {c} {expr {16.0 * ($c - 8.5)}}
 
-# unit geometry of unit_mim about its origin
-set m3_half_x 6.93
-set m3_half_y 6.2
-set top_left -6.535
-set top_right 5.075
+# MIM geometry about its origin, for a unit of side w
+proc m3_half_x {w} {expr {$w / 2.0 + 0.93}}
+proc m3_half_y {w} {expr {$w / 2.0 + 0.2}}
+proc top_left {w} {expr {-($w / 2.0 + 0.535)}}
+proc top_right {w} {expr {$w / 2.0 - 0.925}}
+proc strip_left {w} {expr {$w / 2.0 + 0.43}}
 set top_centre -0.73
-set strip_left 6.43
+set m3_half_x [m3_half_x 12]
+set m3_half_y [m3_half_y 12]
 
 # column top bottom
 set units {
@@ -212,27 +223,48 @@ set units {
 foreach {c top bottom} $units {
     set top_net($c) $top
     set bottom_net($c) $bottom
+    set side($c) 12.0
+    set unit_cell($c) unit_mim
+}
+# Shunt and termination units are sized against the extracted array (see the schematic).
+foreach c {4 7 10 13} {
+    set side($c) 11.0
+    set unit_cell($c) shunt_mim
+}
+set side(16) 11.25
+set unit_cell(16) last_shunt_mim
+set side(17) 12.9
+set unit_cell(17) term_mim
+foreach c {-1 18} {
+    set side($c) 12.0
 }
 
 # active row with a dummy at each end, and the dummy row above it
 for {set c -1} {$c <= 18} {incr c} {
-    place unit_mim [column_x $c] $row_y
+    if {$c >= 0 && $c <= 17} {
+        place $unit_cell($c) [column_x $c] $row_y
+    } else {
+        place unit_mim [column_x $c] $row_y
+    }
     place unit_mim [column_x $c] $dummy_y
 }
 
 # bottom plates shared by neighbours
 for {set c 0} {$c < 17} {incr c} {
     if {$bottom_net($c) eq $bottom_net([expr {$c + 1}])} {
-        rect m3 [expr {[column_x $c] + $m3_half_x - 0.1}] [expr {$row_y - $m3_half_y}] \
-            [expr {[column_x [expr {$c + 1}]] - $m3_half_x + 0.1}] [expr {$row_y + $m3_half_y}]
+        set next [expr {$c + 1}]
+        set half_y [expr {min([m3_half_y $side($c)], [m3_half_y $side($next)])}]
+        rect m3 [expr {[column_x $c] + [m3_half_x $side($c)] - 0.1}] [expr {$row_y - $half_y}] \
+            [expr {[column_x $next] - [m3_half_x $side($next)] + 0.1}] [expr {$row_y + $half_y}]
     }
 }
 
 # bottom plate of one unit to the top plate of the next
 for {set c 0} {$c < 17} {incr c} {
     if {$bottom_net($c) eq $top_net([expr {$c + 1}])} {
-        rect m4 [expr {[column_x $c] + $strip_left}] [expr {$row_y - 2.0}] \
-            [expr {[column_x [expr {$c + 1}]] + $top_left + 0.2}] [expr {$row_y + 2.0}]
+        set next [expr {$c + 1}]
+        rect m4 [expr {[column_x $c] + [strip_left $side($c)]}] [expr {$row_y - 2.0}] \
+            [expr {[column_x $next] + [top_left $side($next)] + 0.2}] [expr {$row_y + 2.0}]
     }
 }
 
@@ -240,8 +272,8 @@ for {set c 0} {$c < 17} {incr c} {
 for {set c -1} {$c <= 18} {incr c} {
     foreach y [list $row_y $dummy_y] {
         if {$y == $row_y && $c >= 0 && $c <= 17} continue
-        rect m4 [expr {[column_x $c] + $top_right - 0.2}] [expr {$y - 2.0}] \
-            [expr {[column_x $c] + $strip_left + 0.2}] [expr {$y + 2.0}]
+        rect m4 [expr {[column_x $c] + [top_right 12] - 0.2}] [expr {$y - 2.0}] \
+            [expr {[column_x $c] + [strip_left 12] + 0.2}] [expr {$y + 2.0}]
     }
 }
 for {set c -1} {$c < 18} {incr c} {
@@ -257,14 +289,14 @@ foreach c {-1 18} {
 set edge 162.6
 rect m3 -$edge -0.5 $edge 1.5
 foreach c {-1 4 7 10 13 16 17 18} {
-    rect m3 [expr {[column_x $c] - 2.0}] 1.0 [expr {[column_x $c] + 2.0}] [expr {$row_y - $m3_half_y + 0.1}]
+    rect m3 [expr {[column_x $c] - 2.0}] 1.0 [expr {[column_x $c] + 2.0}] [expr {$row_y - [m3_half_y $side($c)] + 0.1}]
 }
 
 # top plates of each node joined on M5, through tabs clear of the MIM contacts
 set via_y 16.2
 proc top_tab {x} {
     global row_y via_y
-    rect m4 [expr {$x - 0.75}] [expr {$row_y + 5.6}] [expr {$x + 0.75}] [expr {$via_y + 0.75}]
+    rect m4 [expr {$x - 0.75}] [expr {$row_y + 4.8}] [expr {$x + 0.75}] [expr {$via_y + 0.75}]
     via 4 $x $via_y
 }
 set groups {N0 {2 3} N1 {4 5 6} N2 {7 8 9} N3 {10 11 12} N4 {13 14 15} N5 {16 17}}
@@ -303,7 +335,9 @@ for {set k 0} {$k < 6} {incr k} {
     # node on M3 and M2 to the bias resistor and the switch source
     rect m3 [expr {$xr - 0.6}] 36.5 [expr {$xr + 3.5}] 37.5
     via 2 [expr {$xr + 3.2}] 37.0
-    vwire m2 [expr {$xr + 3.2}] 36.2 $switch_y 0.4
+    set source_y [expr {$switch_y + 1.37}]
+    set drain_y [expr {$switch_y - 1.37}]
+    vwire m2 [expr {$xr + 3.2}] 36.2 $source_y 0.4
     hwire m2 36.2 [expr {$xr + 3.2}] [expr {$xr + 6.0}] 0.4
     place bias_res [expr {$xr + 6.0}] 87.0
     via 1 [expr {$xr + 6.0}] 36.2
@@ -331,11 +365,11 @@ for {set k 0} {$k < 6} {incr k} {
 
     # tap switch: drain to the bus, source to the node, body to VQ1
     place tap_switch $xs $switch_y
-    hwire m1 $switch_y [expr {$xs + 0.22}] [expr {$xs + 1.6}] 0.3
-    via 1 [expr {$xs + 1.6}] $switch_y
-    hwire m1 $switch_y [expr {$xs - 0.22}] [expr {$xs - 1.6}] 0.3
-    via 1 [expr {$xs - 1.6}] $switch_y
-    vwire m2 [expr {$xs - 1.6}] $switch_y [expr {$switch_y + 7.1}] 0.4
+    hwire m1 $source_y [expr {$xs + 0.22}] [expr {$xs + 1.6}] 0.3
+    via 1 [expr {$xs + 1.6}] $source_y
+    hwire m1 $drain_y [expr {$xs - 0.22}] [expr {$xs - 1.6}] 0.3
+    via 1 [expr {$xs - 1.6}] $drain_y
+    vwire m2 [expr {$xs - 1.6}] $drain_y [expr {$switch_y + 7.1}] 0.4
     via 2 [expr {$xs - 1.6}] [expr {$switch_y + 7.1}]
     vwire m1 $xs [expr {$switch_y - 2.4}] [expr {$switch_y - 3.3}] 0.24
     rect m1 [expr {$xs - 0.145}] [expr {$switch_y + 2.2}] [expr {$xs + 0.145}] [expr {$switch_y + 2.5}]
@@ -405,7 +439,7 @@ for {set k 0} {$k < 6} {incr k} {
     vwire m2 $xg [expr {min(-$g_y($k), $out_y)}] [expr {max($g_y($k), $out_y)}] 0.4
     via 2 $xg $g_y($k)
     via 2 $xg -$g_y($k)
-    place bluvane_lvlshift $ls_x $y
+    place lvlshift_tree $ls_x $y
     hwire m3 [expr {$y + $track_y(OUT)}] $ls_right $xg 0.4
     via 2 $xg [expr {$y + $track_y(OUT)}]
     foreach {net x} $supply_x {
@@ -456,6 +490,11 @@ save bluvane_atten_tree
 
 # The GDS is written from a flattened copy, because Magic leaves the high-resistance poly
 # marker (86/20) out of resistors that it writes as subcells.
+load lvlshift_tree
+flatten bluvane_lvlshift
+load bluvane_lvlshift
+save bluvane_lvlshift
+load bluvane_atten_tree
 flatten bluvane_atten
 load bluvane_atten
 save bluvane_atten
@@ -463,7 +502,7 @@ save bluvane_atten
 # DRC COUNT, THEN GDS
 if {[info exists env(ATTEN_DRC)]} {
     drc style drc(full)
-    foreach cell {bluvane_lvlshift bluvane_atten_half bluvane_atten} {
+    foreach cell {bluvane_lvlshift bluvane_atten} {
         load $cell
         select top cell
         drc check
@@ -474,7 +513,9 @@ if {[info exists env(ATTEN_DRC)]} {
             puts "  $why: [llength $boxes] [lrange $boxes 0 2]"
         }
     }
-    load bluvane_atten
 }
+load bluvane_lvlshift
+gds write bluvane_lvlshift.gds
+load bluvane_atten
 gds write bluvane_atten.gds
 quit -noprompt

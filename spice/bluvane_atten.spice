@@ -14,7 +14,10 @@ XCQ1 VQ1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCQ2 VQ1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * LADDER, P SIDE
-* unit C is a 12 x 12 um MIM (about 300 fF), each unit its own instance
+* unit C is a 12 x 12 um MIM (about 300 fF), each unit its own instance. The drawn array puts
+* about 36 fF of bottom plates and wiring on every node, so the shunt units are 11 um (11.25 um
+* at node 5) to keep 2C at each node. The termination is 12.9 um because the off switches'
+* coupling to the bus lifts the code-5 output, most at fast_hot; see the layout note.
 XCXUP INUP N0P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCXLP INLP N0P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCS0AP N0P N1P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -27,12 +30,12 @@ XCS3AP N3P N4P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCS3BP N3P N4P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCS4AP N4P N5P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCS4BP N4P N5P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCP1P N1P VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCP2P N2P VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCP3P N3P VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCP4P N4P VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCP5P N5P VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCTP N5P VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCP1P N1P VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCP2P N2P VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCP3P N3P VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCP4P N4P VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCP5P N5P VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+XCTP N5P VSS sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 * node bias: 100 kohm against 2C plus the load keeps R_b(2C + C_load) under 90 ns
 XRB0P N0P VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRB1P N1P VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -62,11 +65,12 @@ XCB4P GS4P N4P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMT5P OUTP GS5P N5P VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XRG5P G5 GS5P VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB5P GS5P N5P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* isolated p-wells of the taps on VQ1, deep n-well on VQ3; linear junction estimate as in bluvane_lna1
-CJP VQ1 VQ3 20f
 
 * LADDER, N SIDE
-* unit C is a 12 x 12 um MIM (about 300 fF), each unit its own instance
+* unit C is a 12 x 12 um MIM (about 300 fF), each unit its own instance. The drawn array puts
+* about 36 fF of bottom plates and wiring on every node, so the shunt units are 11 um (11.25 um
+* at node 5) to keep 2C at each node. The termination is 12.9 um because the off switches'
+* coupling to the bus lifts the code-5 output, most at fast_hot; see the layout note.
 XCXUN INUN N0N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCXLN INLN N0N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCS0AN N0N N1N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -79,12 +83,12 @@ XCS3AN N3N N4N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCS3BN N3N N4N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCS4AN N4N N5N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCS4BN N4N N5N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCP1N N1N VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCP2N N2N VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCP3N N3N VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCP4N N4N VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCP5N N5N VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCTN N5N VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCP1N N1N VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCP2N N2N VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCP3N N3N VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCP4N N4N VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCP5N N5N VSS sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25
+XCTN N5N VSS sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9
 * node bias: 100 kohm against 2C plus the load keeps R_b(2C + C_load) under 90 ns
 XRB0N N0N VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRB1N N1N VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -114,23 +118,5 @@ XCB4N GS4N N4N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMT5N OUTN GS5N N5N VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XRG5N G5 GS5N VSS sky130_fd_pr__res_high_po w=0.35 l=93.97
 XCB5N GS5N N5N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* isolated p-wells of the taps on VQ1, deep n-well on VQ3; linear junction estimate as in bluvane_lna1
-CJN VQ1 VQ3 20f
 
-* WIRE-LOAD ESTIMATES
-* shielded output bus, 30 fF a side to the shield
-CwOP OUTP VSS 30f
-CwON OUTN VSS 30f
-Cw0P N0P VSS 3f
-Cw1P N1P VSS 3f
-Cw2P N2P VSS 3f
-Cw3P N3P VSS 3f
-Cw4P N4P VSS 3f
-Cw5P N5P VSS 3f
-Cw0N N0N VSS 3f
-Cw1N N1N VSS 3f
-Cw2N N2N VSS 3f
-Cw3N N3N VSS 3f
-Cw4N N4N VSS 3f
-Cw5N N5N VSS 3f
 .ends
