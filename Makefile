@@ -60,7 +60,7 @@ $(BUILD)/layout/bluvane_atten.gds: layout/bluvane_atten.tcl spice/bluvane_lvlshi
 	grep -q '^XMN6B ' $(BUILD)/layout/bluvane_lvlshift.spice
 
 doc/plots/atten_layout.png: $(BUILD)/layout/bluvane_atten.gds layout/plot_layout.py
-	$${PYTHON_EXE:-python3} layout/plot_layout.py $< $@
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 # TESTS
 # Each step records one result line; the summary is the README's closing line.

@@ -1,7 +1,8 @@
+# Run in KLayout's batch mode:
+#   klayout -zz -r layout/plot_layout.py -rd gds=LAYOUT.gds -rd png=OUT.png
 import sys
 
-import klayout.db as db
-import klayout.lay as lay
+import pya
 
 # layer, colour, dither pattern
 LAYERS = [
@@ -19,17 +20,15 @@ LAYERS = [
 ]
 
 
-def main(gds, png):
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    layout = view.cellview(0).layout()
-    top = layout.top_cell()
+def plot(layout_file, image_file):
+    view = pya.LayoutView()
+    view.load_layout(layout_file, True)
+    top = view.cellview(0).layout().top_cell()
     if top is None or top.bbox().empty():
-        sys.exit(f"{gds}: no drawn top cell")
+        raise RuntimeError(f"{layout_file}: no drawn top cell")
     for spec, colour, dither in LAYERS:
-        layer, datatype = (int(part) for part in spec.split("/"))
-        props = lay.LayerPropertiesNode()
-        props.source = f"{layer}/{datatype}@1"
+        props = pya.LayerPropertiesNode()
+        props.source = f"{spec}@1"
         props.fill_color = colour
         props.frame_color = colour
         props.dither_pattern = dither
@@ -38,10 +37,11 @@ def main(gds, png):
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1400, 1000)
+    view.save_image(image_file, 1400, 1000)
 
 
-if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_layout.py LAYOUT.gds OUT.png")
-    main(sys.argv[1], sys.argv[2])
+try:
+    plot(gds, png)  # noqa: F821 (set by -rd)
+except Exception as error:
+    print(f"plot_layout: {error}", file=sys.stderr)
+    sys.exit(1)
