@@ -499,21 +499,7 @@ flatten bluvane_atten
 load bluvane_atten
 save bluvane_atten
 
-# DRC COUNT, THEN GDS
-if {[info exists env(ATTEN_DRC)]} {
-    drc style drc(full)
-    foreach cell {bluvane_lvlshift bluvane_atten} {
-        load $cell
-        select top cell
-        drc check
-        drc catchup
-        set count [drc listall count total]
-        puts "drc $cell: $count"
-        foreach {why boxes} [drc listall why] {
-            puts "  $why: [llength $boxes] [lrange $boxes 0 2]"
-        }
-    }
-}
+# GDS
 load bluvane_lvlshift
 gds write bluvane_lvlshift.gds
 load bluvane_atten
