@@ -1,7 +1,3 @@
-# Run from the repository root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bluvane_atten.tcl
-# Writes build/layout/bluvane_atten.gds with bluvane_lvlshift and the ladder half as subcells.
-
 file delete -force build/layout
 file mkdir build/layout
 cd build/layout
@@ -132,6 +128,7 @@ foreach {name cell w l left right gate} $nmos_row {
     set gate_y [expr {$w / 2.0 + 1.3}]
     vwire m1 $x [expr {$w / 2.0 + 0.4}] $gate_y 0.24
     to_track $x $gate_y $gate
+    # the unused gate pad alone is under the M1 minimum area
     rect m1 [expr {$x - 0.145}] [expr {-($w / 2.0 + 0.5)}] [expr {$x + 0.145}] [expr {-($w / 2.0 + 0.2)}]
     vwire m1 [expr {$x + 0.7}] [expr {-($w / 2.0 + 0.8)}] $rail_y 0.3
     incr index
@@ -195,7 +192,6 @@ save lvlshift_tree
 # The P half as drawn; the N half is the same cell turned through 180 degrees about the
 # array centre, so each capacitor group has its centroid there.
 load bluvane_atten_half -silent
-set pitch_x 16.0
 set row_y 9.0
 set dummy_y 24.0
 proc column_x {c} {expr {16.0 * ($c - 8.5)}}
