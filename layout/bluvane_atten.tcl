@@ -189,8 +189,8 @@ foreach net {OUT OUTB VDDD VQ1 VMID VQ3 VSS} {
 save lvlshift_tree
 
 # LADDER HALF
-# The P half as drawn; the N half is the same cell turned through 180 degrees about the
-# array centre, so each capacitor group has its centroid there.
+# The N half is this cell turned through 180 degrees about the array centre, so each group of
+# units of the two sides together has its centroid there.
 load bluvane_atten_half -silent
 set row_y 9.0
 set dummy_y 24.0
@@ -264,7 +264,7 @@ for {set c 0} {$c < 17} {incr c} {
     }
 }
 
-# dummies: both plates on VSS
+# dummies with both plates on VSS
 for {set c -1} {$c <= 18} {incr c} {
     foreach y [list $row_y $dummy_y] {
         if {$y == $row_y && $c >= 0 && $c <= 17} continue
