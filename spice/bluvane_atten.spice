@@ -44,7 +44,7 @@ XRB3P N3P VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRB4P N4P VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRB5P N5P VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * tap switches: 4 um keeps off-state coupling to the bus near 1 fF; the on-resistance is common to every code
-* bootstrap: about 87 kohm (two 49 um fingers) into a 12 x 12 um MIM gives tau near 26 ns, so the
+* bootstrap: about 86 kohm (two 49 um fingers) into a 12 x 12 um MIM gives tau of 28 ns at tt, so the
 * gate tracks its channel within 4 % at 170 MHz and settles well inside the 225 ns search wait.
 * 220 kohm into an 8 x 8 um MIM (tau near 30 ns) pulled step 5 down to 5.63 dB at fast_hot.
 XMT0P OUTP GS0P N0P VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
@@ -97,7 +97,7 @@ XRB3N N3N VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRB4N N4N VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRB5N N5N VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * tap switches: 4 um keeps off-state coupling to the bus near 1 fF; the on-resistance is common to every code
-* bootstrap: about 87 kohm (two 49 um fingers) into a 12 x 12 um MIM gives tau near 26 ns, so the
+* bootstrap: about 86 kohm (two 49 um fingers) into a 12 x 12 um MIM gives tau of 28 ns at tt, so the
 * gate tracks its channel within 4 % at 170 MHz and settles well inside the 225 ns search wait.
 * 220 kohm into an 8 x 8 um MIM (tau near 30 ns) pulled step 5 down to 5.63 dB at fast_hot.
 XMT0N OUTN GS0N N0N VQ1 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
