@@ -49,3 +49,16 @@ steps were:
 
 These are the ``atten`` bench of ``signoff/bluvane.toml`` on the schematic with its wire-load
 estimates, before the layout. The steps with the drawn attenuator are in the layout note.
+
+Two effects of the longer time constant were seen in the whole circuit, both at its start:
+
+- The ``cal`` bench reads the untrimmed gain from 20 to 58 ns, while the tap-0 gate is still
+  charging through the bootstrap resistor. At tt it read 15.24 dB on the schematic and 10.74 dB
+  with the extracted attenuator, against 19.74 dB with the 6 ns gate. The search itself starts
+  at 60 ns and takes its first decision 225 ns later, and the calibrated gain was 20.35 dB
+  (schematic, trim 8) and 20.07 dB (extracted, trim 9). That window has to start after about
+  150 ns (five time constants) for the untrimmed figure to mean the settled gain.
+- In the ``overload`` bench at fast_hot with the extracted attenuator, tap 0 reaches |Vgs|
+  1.98 V at 600 MHz, 1.04 ns after the tone starts, measured to the bus side of the switch
+  (the gate follows the node side). The worst device of that run is LNA2's xfup.xsl1 at 2.02 V
+  (170 MHz, trim 0).
