@@ -161,6 +161,6 @@ Points to know
   the schematic.
 - The attenuator schematic no longer has wire-load estimates or the 20 fF linear estimates of
   the switch p-well junction (also ideal elements). The extraction gives 626 fF between VQ1 and
-  VQ3 in their place, which includes the long parallel supply lines.
+  VQ3 where the schematic had 40 fF.
 - Resistor lengths in the schematic are the extracted ones: 93.97 um for the two-finger
   bootstrap resistor (two 49 um fingers less the bend).
