@@ -141,7 +141,9 @@ load, with no detector on the output.
 
 The extracted attenuator gives 0.4 to 0.5 dB less at code 0 than the schematic did
 (``code0_transfer_db`` -7.00 against -6.56 dB at tt, -7.09 against -6.60 at fast_hot), from the
-node-0 and bus capacitance. Calibrated gain and the trim range see that shift.
+node-0 and bus capacitance. Calibrated gain and the trim range see that shift: the ``trim``
+bench at fast_hot gives 17.39 dB at trim 8 and 0.22 dB of range above 20 dB with the extracted
+attenuator, and 18.35 dB and 1.19 dB with the present schematic (no wire loads, resized units).
 
 ``signoff run signoff/bluvane_atten.toml`` passes: no DRC error in the kit's KLayout deck or
 Magic's full rules, LVS match for ``bluvane_atten`` and ``bluvane_lvlshift``, the block row at
