@@ -75,6 +75,8 @@ device tap_switch sky130_fd_pr__nfet_01v8 {w 4 l 0.15 viasrc -25 viadrn +25}
 device bias_res sky130_fd_pr__res_high_po_0p35 {l 100}
 device boot_res sky130_fd_pr__res_high_po_0p35 {l 49 nx 2 snake 1}
 device input_res sky130_fd_pr__res_high_po_0p35 {l 88}
+device divider_r1 sky130_fd_pr__res_high_po_0p35 {l 40}
+device divider_r2 sky130_fd_pr__res_high_po_0p35 {l 76}
 device ls_n042 sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 viagb 100}
 device ls_n060 sky130_fd_pr__nfet_01v8 {w 0.6 l 0.15 viagb 100}
 device ls_n1 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 viagb 100}
@@ -393,21 +395,19 @@ via 2 $ring_x [expr {$switch_y + 9.9}]
 # supply lines, output bus and its VSS shield
 hwire m3 [expr {$switch_y + 4.6}] -$vq1_line_end $vq1_line_end 0.6
 hwire m3 [expr {$switch_y + 9.9}] -$vq3_line_end $vq3_line_end 0.6
-hwire m3 [expr {$switch_y + 5.7}] -$edge $edge 0.6
-hwire m3 [expr {$switch_y + 8.5}] -$edge $edge 0.6
-set bus_left [expr {$riser(0) + 0.6}]
+# The bus is narrow, its VSS lines keep 1.15 um from it and no metal runs over it, because
+# its capacitance to VSS divides the code-0 output.
+set shield_low [expr {$switch_y + 5.5}]
+set shield_high [expr {$switch_y + 8.7}]
+hwire m3 $shield_low -$edge $edge 0.4
+hwire m3 $shield_high -$edge $edge 0.4
+set bus_left $riser(0)
 set bus_right [expr {$riser(5) + 1.0}]
-hwire m3 [expr {$switch_y + 7.1}] $bus_left $bus_right 1.0
-set shield_right [expr {$riser(2) + 3.0}]
-rect m4 [expr {$bus_left - 2.0}] [expr {$switch_y + 5.4}] $shield_right [expr {$switch_y + 8.8}]
-foreach x [list [expr {$bus_left - 1.5}] [expr {$shield_right - 0.5}]] {
-    via 3 $x [expr {$switch_y + 5.7}]
-    via 3 $x [expr {$switch_y + 8.5}]
-}
-rect m4 161.0 -0.5 163.0 [expr {$switch_y + 8.8}]
+hwire m3 [expr {$switch_y + 7.1}] $bus_left $bus_right 0.5
+rect m4 161.0 -0.5 163.0 [expr {$shield_high + 0.3}]
 via 3 162.0 0.5
-via 3 162.0 [expr {$switch_y + 5.7}]
-via 3 162.0 [expr {$switch_y + 8.5}]
+via 3 162.0 $shield_low
+via 3 162.0 $shield_high
 
 # inputs leave on M5 over the dummy row
 set inu_x [expr {[column_x 0] + $top_centre}]
@@ -428,21 +428,67 @@ set ls_y {105 62 20 -30 -82 -128}
 set ls_x -262.0
 set ls_right [expr {$ls_x + $track_right}]
 set supply_x {VQ1 -182.0 VQ3 -184.0 VMID -186.0 VDDD -188.0 VSS -190.0}
+set divider_tap_y 155.0
 for {set k 0} {$k < 6} {incr k} {
     set xg [expr {-172.0 - 1.2 * $k}]
     set y [lindex $ls_y $k]
     set out_y [expr {$y + $track_y(OUT)}]
-    vwire m2 $xg [expr {min(-$g_y($k), $out_y)}] [expr {max($g_y($k), $out_y)}] 0.4
     via 2 $xg $g_y($k)
     via 2 $xg -$g_y($k)
     place lvlshift_tree $ls_x $y
-    hwire m3 [expr {$y + $track_y(OUT)}] $ls_right $xg 0.4
-    via 2 $xg [expr {$y + $track_y(OUT)}]
+    if {$k == 0} {
+        vwire m2 $xg -$g_y($k) $divider_tap_y 0.4
+        via 2 $xg $divider_tap_y
+        hwire m3 $out_y $ls_right -180.0 0.4
+    } else {
+        vwire m2 $xg [expr {min(-$g_y($k), $out_y)}] [expr {max($g_y($k), $out_y)}] 0.4
+        hwire m3 $out_y $ls_right $xg 0.4
+        via 2 $xg $out_y
+    }
     foreach {net x} $supply_x {
         hwire m3 [expr {$y + $track_y($net)}] $ls_right $x 0.4
         via 2 $x [expr {$y + $track_y($net)}]
     }
 }
+
+# G0 DIVIDER
+# R1 (one 40 um finger) from shifter 0 and R2 (four 76 um fingers) to VQ1 hold the on level
+# of G0 about 0.2 V below VQ3, which keeps tap 0 under 1.89 V when node 0 clips.
+set r1_y 159.5
+place divider_r1 -236.0 $r1_y 90
+set r2_y {141.0 145.0 149.0 153.0}
+foreach y $r2_y {
+    place divider_r2 -237.0 $y 90
+    via 1 -276.0 $y
+    via 1 -198.0 $y
+}
+via 1 -257.0 $r1_y
+via 1 -215.0 $r1_y
+
+# shifter 0 output up the left side to R1
+via 2 -180.0 [expr {[lindex $ls_y 0] + $track_y(OUT)}]
+vwire m2 -180.0 [expr {[lindex $ls_y 0] + $track_y(OUT)}] 162.5 0.4
+via 2 -180.0 162.5
+hwire m3 162.5 -180.0 -257.0 0.4
+via 2 -257.0 162.5
+vwire m2 -257.0 $r1_y 162.5 0.4
+
+# G0 tap to R1 and the top of R2
+hwire m3 $divider_tap_y -172.0 -215.0 0.4
+via 2 -215.0 $divider_tap_y
+vwire m2 -215.0 $divider_tap_y $r1_y 0.4
+via 2 -198.0 $divider_tap_y
+vwire m2 -198.0 [lindex $r2_y 3] $divider_tap_y 0.4
+
+# R2 fingers in series, the last one to VQ1
+vwire m2 -276.0 [lindex $r2_y 2] [lindex $r2_y 3] 0.4
+vwire m2 -198.0 [lindex $r2_y 1] [lindex $r2_y 2] 0.4
+vwire m2 -276.0 [lindex $r2_y 0] [lindex $r2_y 1] 0.4
+hwire m2 [lindex $r2_y 0] -198.0 -195.0 0.4
+via 2 -195.0 [lindex $r2_y 0]
+hwire m3 [lindex $r2_y 0] -195.0 -182.0 0.4
+via 2 -182.0 [lindex $r2_y 0]
+
 set ls_low [expr {[lindex $ls_y end] + 4.0}]
 set ls_high [expr {[lindex $ls_y 0] + 20.0}]
 vwire m2 -182.0 [expr {-($switch_y + 4.6)}] [expr {$switch_y + 4.6}] 0.4

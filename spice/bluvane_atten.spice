@@ -2,12 +2,22 @@
 .subckt bluvane_atten INUP INUN INLP INLN OUTP OUTN ATT0 ATT1 ATT2 ATT3 ATT4 ATT5 VQ1 VMID VQ3 VDDD VSS
 
 * LEVEL SHIFTERS
-XLS0 ATT0 G0 GB0 VDDD VQ1 VMID VQ3 VSS bluvane_lvlshift
+XLS0 ATT0 OUT0 GB0 VDDD VQ1 VMID VQ3 VSS bluvane_lvlshift
 XLS1 ATT1 G1 GB1 VDDD VQ1 VMID VQ3 VSS bluvane_lvlshift
 XLS2 ATT2 G2 GB2 VDDD VQ1 VMID VQ3 VSS bluvane_lvlshift
 XLS3 ATT3 G3 GB3 VDDD VQ1 VMID VQ3 VSS bluvane_lvlshift
 XLS4 ATT4 G4 GB4 VDDD VQ1 VMID VQ3 VSS bluvane_lvlshift
 XLS5 ATT5 G5 GB5 VDDD VQ1 VMID VQ3 VSS bluvane_lvlshift
+
+* G0 DIVIDER
+* Tap 0 is turned on at 0.88 of the way from VQ1 to VQ3 (0.21 V below VQ3 at 3.45 V). Its
+* gate follows node 0, but the bus lags a clipped node 0 by up to 0.37 V through the switch,
+* so a gate at VQ3 gave |Vgd| 1.98 V at 0 dBm. About 5.4 uA flows from VQ3 to VQ1 at code 0.
+XRD0 OUT0 G0 VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XRE0A G0 D0A VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRE0B D0A D0B VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRE0C D0B D0C VSS sky130_fd_pr__res_high_po w=0.35 l=76
+XRE0D D0C VQ1 VSS sky130_fd_pr__res_high_po w=0.35 l=76
 
 * DECOUPLED VQ1 FOR NODE BIAS AND SWITCH P-WELLS
 XCQ1 VQ1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
