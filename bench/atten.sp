@@ -5,6 +5,10 @@ VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
 VGP GP SC dc 0 ac 0.5
 VGN SC GN dc 0 ac 0.5
+* KLU is selected because the default Sparse solver put code 4 of the extracted attenuator
+* 0.17 dB off at fast_hot, and agreed with KLU only once gmin was raised to 1e-9.
+.option klu
+
 .control
 ac lin 1 600e6 600e6
 let g = db(v(outp,outn)/v(inp,inn))

@@ -44,6 +44,10 @@ RHATT5 VDDD DATT5 {1 + 1e9*(1 - att5)}
 RLATT5 DATT5 0 {1 + 1e9*att5}
 XBA5 DATT5 0 0 VDDD VDDD ATT5 sky130_fd_sc_hd__buf_2
 
+* KLU is selected because the default Sparse solver put code 4 of the extracted attenuator
+* 0.17 dB off at fast_hot, and agreed with KLU only once gmin was raised to 1e-9.
+.option klu
+
 .control
 ac lin 1 600e6 600e6
 let g = db(v(outp,outn))
