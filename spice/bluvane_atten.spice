@@ -13,6 +13,7 @@ XLS5 ATT5 G5 GB5 VDDD VQ1 VMID VQ3 VSS bluvane_lvlshift
 * Tap 0 is turned on at 0.88 of the way from VQ1 to VQ3 (0.21 V below VQ3 at 3.45 V). Its
 * gate follows node 0, but the bus lags a clipped node 0 by up to 0.37 V through the switch,
 * so a gate at VQ3 gave |Vgd| 1.98 V at 0 dBm. About 5.4 uA flows from VQ3 to VQ1 at code 0.
+* R1 feeds the bootstrap MIMs of both halves, so the tap-0 gate settles with 55 ns at tt.
 XRD0 OUT0 G0 VSS sky130_fd_pr__res_high_po w=0.35 l=40
 XRE0A G0 D0A VSS sky130_fd_pr__res_high_po w=0.35 l=76
 XRE0B D0A D0B VSS sky130_fd_pr__res_high_po w=0.35 l=76

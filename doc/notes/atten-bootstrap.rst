@@ -62,3 +62,10 @@ Two effects of the longer time constant were seen in the whole circuit, both at 
   1.98 V at 600 MHz, 1.04 ns after the tone starts, measured to the bus side of the switch
   (the gate follows the node side). The worst device of that run is LNA2's xfup.xsl1 at 2.02 V
   (170 MHz, trim 0).
+
+Tap 0 is fed from the G0 divider (see the note on tap 0 at 0 dBm), whose R1 (about 37 kohm)
+charges the bootstrap MIMs of both halves. A step on ATT0 in the block bench at tt, with the
+extracted attenuator, gives a time constant of 55 ns on the tap-0 gate (GS0P), and 2.5 % of the
+step is still missing 225 ns after it. The search holds code 0 throughout, so its decisions do
+not wait on this gate, but a change of attenuator code after calibration settles more slowly
+at code 0 than at the other codes. The time constant of the other five taps is unchanged.

@@ -26,12 +26,14 @@ Floorplan
 - Each node rises on M5 over the dummy row to its tap slice: the 12 x 12 um bootstrap MIM, the
   100 um bias resistor, the two-finger bootstrap resistor and the tap switch. The six switches
   of a side sit in one isolated p-well on VQ1, inside one deep n-well whose ring is tied to VQ3.
-- The output bus runs on M3 above the switches, with a VSS line on each side along its whole
-  length and a VSS strip on M4 over it along nodes 0 to 2. Node wiring reaches the switches from
-  below, so no node wire runs beside the bus.
+- The output bus runs on M3 above the switches, 0.5 um wide, with a VSS line on each side along
+  its whole length, 1.15 um from it. Node wiring reaches the switches from below, so no node
+  wire runs beside the bus, and no metal runs over it.
 - The level shifter is drawn once (NMOS row, PMOS row turned over, a channel of 15 M3 tracks
   between them, the input resistor underneath) and placed six times on the left. G0 to G5 run
   as M3 lines across both halves.
+- The G0 divider (R1, one 40 um finger, and R2, four 76 um fingers) lies above the top level
+  shifter. Its reason is in the note on tap 0 at 0 dBm.
 - The two 30 x 30 um VQ1 decoupling MIMs sit at the right-hand edge.
 
 The block measures about 520 x 332 um (172,570 um² as signoff counts it).
@@ -75,16 +77,33 @@ diffusion strips gave 0.68 fF per switch in the extraction; the switch now has m
 lower quarter of one strip and the upper quarter of the other, which gives 0.37 fF. The rest of
 the coupling, mostly the bootstrapped off gates through their gate-drain overlap, lifts the
 code-5 output and is largest at fast_hot, where the MIMs are at their low corner and the wiring
-is not. The termination unit is 12.9 um to centre step 5 over the corners.
+is not. The termination unit is 12.9 um, chosen to centre step 5 over the corners when the
+block bench still used the Sparse solver (see the note on the solver for the step benches).
+
+Output bus
+----------
+
+The bus loads the code-0 output like the mixer driver does. In the extraction it had 55 fF to
+VSS, and removing that capacitance from the extracted netlist raised the code-0 transfer by
+0.38 dB at tt. Its VSS lines were 0.6 um away on both sides, and a VSS strip on M4 covered it
+along nodes 0 to 2. The bus is now 0.5 um wide, the VSS lines are 0.4 um wide and 1.15 um from
+it, and the M4 strip is gone, which leaves 29 fF to VSS. Without the strip, step 5 moved by
+less than 0.01 dB at tt on the whole circuit. Without the side lines as well the bus had 33 fF
+in all, mostly to VQ1 and VQ3, for another 0.05 dB. We kept them, because VQ3 is not
+decoupled inside the block.
+
+Node 0 has a further 32 fF to VSS, worth 0.22 dB by the same test. All capacitance on the
+tap-0 gate (bootstrap MIM plate and resistor) is worth 0.08 dB, so a smaller bootstrap MIM on a
+longer resistor can win back only a part of that, and it was not drawn.
 
 Results
 -------
 
-Steps in dB at 600 MHz. The whole-circuit rows are the ``atten`` bench of
-``signoff/bluvane.toml`` with the extracted attenuator (every other block schematic); the
-block row is ``block_step5`` of ``signoff/bluvane_atten.toml``, the extracted attenuator alone
-between LNA2's 600 MHz output impedance at tt (86 and 103 ohm a side) and the mixer-driver
-load, with no detector on the output.
+Steps in dB at 600 MHz after the G0 divider and the bus change. The whole-circuit rows are the
+``atten`` bench of ``signoff/bluvane.toml`` with the extracted attenuator (every other block
+schematic). The block rows are the ``block`` bench of ``signoff/bluvane_atten.toml`` as run by
+``signoff run``, the extracted attenuator alone between LNA2's 600 MHz output impedance at tt
+(86 and 103 ohm a side) and the mixer-driver load, with no detector on the output. Both use KLU.
 
 .. list-table::
    :header-rows: 1
@@ -98,57 +117,79 @@ load, with no detector on the output.
      - Step 5
    * - atten, whole circuit
      - tt
-     - 6.02
+     - 5.90
      - 6.06
      - 6.05
      - 6.04
      - 6.09
    * - atten, whole circuit
      - slow_cold
-     - 5.94
+     - 5.78
      - 6.01
      - 6.01
      - 6.01
      - 6.08
    * - atten, whole circuit
      - fast_hot
-     - 6.08
+     - 5.98
      - 6.11
-     - 6.03
-     - 6.15
-     - 6.11
+     - 6.10
+     - 6.09
+     - 6.12
    * - block
      - tt
-     - 6.11
+     - 6.02
      - 6.08
-     - 6.06
+     - 6.05
      - 6.04
-     - 6.09
+     - 6.10
    * - block
      - slow_cold
-     - 6.06
+     - 5.95
      - 6.03
      - 6.02
      - 6.01
      - 6.09
    * - block
      - fast_hot
-     - 6.16
+     - 6.09
+     - 6.13
      - 6.11
      - 6.09
-     - 6.12
-     - 5.75
+     - 6.13
 
-The extracted attenuator gives 0.4 to 0.5 dB less at code 0 than the schematic did
-(``code0_transfer_db`` -7.00 against -6.56 dB at tt, -7.09 against -6.60 at fast_hot), from the
-node-0 and bus capacitance. Calibrated gain and the trim range see that shift: the ``trim``
-bench at fast_hot gives 17.39 dB at trim 8 and 0.22 dB of range above 20 dB with the extracted
-attenuator, and 18.35 dB and 1.19 dB with the present schematic (no wire loads, resized units).
+Step 1 fell by about 0.1 to 0.15 dB with the G0 divider, because tap 0 now has more
+on-resistance.
+
+The code-0 transfer (``code0_transfer_db`` of the ``atten`` bench, extracted attenuator) is
+the loss that LNA2 must make up ahead of the ladder. Before is the drawn attenuator with G0 on
+VQ3 and the old bus, after is the present layout. The schematic without wiring gives -6.16 dB
+at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (dB)
+     - After (dB)
+   * - tt
+     - -7.00
+     - -6.95
+   * - slow_cold
+     - -6.73
+     - -6.73
+   * - fast_hot
+     - -7.09
+     - -6.99
+
+The bus change gains about 0.15 dB and the divider costs 0.05 to 0.15 dB of it, most at
+slow_cold, where tap 0 has the least gate drive.
 
 ``signoff run signoff/bluvane_atten.toml`` passes: no DRC error in the kit's KLayout deck or
-Magic's full rules, LVS match for ``bluvane_atten`` and ``bluvane_lvlshift``, the block row at
-every corner, and the planted fault (``tests/faults/atten_node0_over_bus.patch``, node 0 run on
-M5 along the bus) fails the block row at every corner (step 5 at 5.33 to 5.60 dB).
+Magic's full rules, LVS match for ``bluvane_atten`` (193 devices) and ``bluvane_lvlshift``, the
+block row at every corner (step 5 from 6.09 to 6.13 dB), and the planted fault
+(``tests/faults/atten_node0_over_bus.patch``, node 0 run on M5 along the bus) fails the block
+row at every corner (step 5 at 5.36 to 5.48 dB).
 
 Points to know
 --------------
@@ -166,3 +207,6 @@ Points to know
   VQ3 where the schematic had 40 fF.
 - Resistor lengths in the schematic are the extracted ones: 93.97 um for the two-finger
   bootstrap resistor (two 49 um fingers less the bend).
+- The bus starts at the node-0 riser. When it was first narrowed it stopped 0.05 um short of
+  the drain via of tap 0, which left tap 0 of each half unconnected (code 0 at -51 dB on the
+  ``atten`` bench). The coordinate-named nets of the extraction showed the floating drain.
