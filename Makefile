@@ -38,7 +38,7 @@ $(BUILD)/rtl/trim_table.txt: rtl/bluvane_trim_pkg.sv rtl/bluvane_trim_dump.sv
 	vvp -n $(BUILD)/rtl/bluvane_trim_dump.vvp +out=$(BUILD)/rtl > $(BUILD)/rtl/trim_dump.log
 	! grep -q ERROR $(BUILD)/rtl/trim_dump.log
 	test $$(grep -c '^[0-9]' $(BUILD)/rtl/trim_table.txt) -eq 16
-	test $$(grep -c '^\.param' $(BUILD)/rtl/trim_table.spice) -eq 112
+	test $$(grep -c '^\.param' $(BUILD)/rtl/trim_table.spice) -eq 230
 
 cosim: $(BUILD)/cosim/bluvane_cal.vvp
 

@@ -40,7 +40,7 @@ VAR5 ATT_REQ5 0 0
 
 * CALIBRATION LOGIC
 Xlogic CLK RST_N START CMPOUT MODE_REQ ATT_REQ0 ATT_REQ1 ATT_REQ2 ATT_REQ3 ATT_REQ4 ATT_REQ5
-+ LSEG0 LSEG1 LSEG2 LSEG3 LSEG4 LSEG5 LCMPCLK BUSY DONE TRIM0 TRIM1 TRIM2 TRIM3 LMODE LATT0 LATT1 LATT2 LATT3 LATT4 LATT5
++ LSEG0 LSEG1 LSEG2 LSEG3 LSEG4 LSEG5 LSEGL0 LSEGL1 LSEGL2 LSEGL3 LSEGL4 LSEGL5 LCMPCLK BUSY DONE TRIM0 TRIM1 TRIM2 TRIM3 LMODE LATT0 LATT1 LATT2 LATT3 LATT4 LATT5
 + bluvane_cal_cosim
 XBS0 LSEG0 0 0 VDDD VDDD SEG0 sky130_fd_sc_hd__buf_2
 XBS1 LSEG1 0 0 VDDD VDDD SEG1 sky130_fd_sc_hd__buf_2
@@ -48,6 +48,12 @@ XBS2 LSEG2 0 0 VDDD VDDD SEG2 sky130_fd_sc_hd__buf_2
 XBS3 LSEG3 0 0 VDDD VDDD SEG3 sky130_fd_sc_hd__buf_2
 XBS4 LSEG4 0 0 VDDD VDDD SEG4 sky130_fd_sc_hd__buf_2
 XBS5 LSEG5 0 0 VDDD VDDD SEG5 sky130_fd_sc_hd__buf_2
+XBSL0 LSEGL0 0 0 VDDD VDDD SEGL0 sky130_fd_sc_hd__buf_2
+XBSL1 LSEGL1 0 0 VDDD VDDD SEGL1 sky130_fd_sc_hd__buf_2
+XBSL2 LSEGL2 0 0 VDDD VDDD SEGL2 sky130_fd_sc_hd__buf_2
+XBSL3 LSEGL3 0 0 VDDD VDDD SEGL3 sky130_fd_sc_hd__buf_2
+XBSL4 LSEGL4 0 0 VDDD VDDD SEGL4 sky130_fd_sc_hd__buf_2
+XBSL5 LSEGL5 0 0 VDDD VDDD SEGL5 sky130_fd_sc_hd__buf_2
 XBM LMODE 0 0 VDDD VDDD MODE sky130_fd_sc_hd__buf_2
 XBA0 LATT0 0 0 VDDD VDDD ATT0 sky130_fd_sc_hd__buf_2
 XBA1 LATT1 0 0 VDDD VDDD ATT1 sky130_fd_sc_hd__buf_2
@@ -58,7 +64,7 @@ XBA5 LATT5 0 0 VDDD VDDD ATT5 sky130_fd_sc_hd__buf_2
 XBC LCMPCLK 0 0 VDDD VDDD CMPCLK sky130_fd_sc_hd__buf_2
 
 * CIRCUIT
-XDUT INP INN OUTP OUTN REFP REFN SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 MODE ATT0 ATT1 ATT2 ATT3 ATT4 ATT5 CMPCLK CMPOUT VDD VDDD 0 bluvane_top
+XDUT INP INN OUTP OUTN REFP REFN SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 SEGL0 SEGL1 SEGL2 SEGL3 SEGL4 SEGL5 MODE ATT0 ATT1 ATT2 ATT3 ATT4 ATT5 CMPCLK CMPOUT VDD VDDD 0 bluvane_top
 
 .control
 save v(start) v(done) v(busy) v(trim0) v(trim1) v(trim2) v(trim3)

@@ -11,6 +11,7 @@ module bluvane_cal
   input  logic                 mode_req,
   input  logic [ATT_BITS-1:0]  att_req,
   output logic [SEG_BITS-1:0]  seg,
+  output logic [SEG_BITS-1:0]  segl,
   output logic                 cmp_clk,
   output logic                 busy,
   output logic                 done,
@@ -27,6 +28,7 @@ module bluvane_cal
   logic                 start_accept;
   logic [TRIM_BITS-1:0] trial;
   logic [3:0]           phase;
+  logic [SEG_BITS-1:0]  segl_trim;
 
   logic                 busy_next;
   logic                 done_next;
@@ -81,21 +83,23 @@ module bluvane_cal
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      busy    <= 1'b0;
-      done    <= 1'b0;
-      trim    <= TRIM_START;
-      trial   <= '0;
-      phase   <= 4'd0;
-      cmp_clk <= 1'b0;
-      seg     <= trim_segments(TRIM_START);
+      busy      <= 1'b0;
+      done      <= 1'b0;
+      trim      <= TRIM_START;
+      trial     <= '0;
+      phase     <= 4'd0;
+      cmp_clk   <= 1'b0;
+      seg       <= trim_segments(TRIM_START);
+      segl_trim <= trim_low_segments(TRIM_START);
     end else begin
-      busy    <= busy_next;
-      done    <= done_next;
-      trim    <= trim_next;
-      trial   <= trial_next;
-      phase   <= phase_next;
-      cmp_clk <= busy_next & (phase_next == PULSE_PHASE);
-      seg     <= trim_segments(trim_next);
+      busy      <= busy_next;
+      done      <= done_next;
+      trim      <= trim_next;
+      trial     <= trial_next;
+      phase     <= phase_next;
+      cmp_clk   <= busy_next & (phase_next == PULSE_PHASE);
+      seg       <= trim_segments(trim_next);
+      segl_trim <= trim_low_segments(trim_next);
     end
   end
 
@@ -103,5 +107,9 @@ module bluvane_cal
   // A search run in low-gain mode or behind the attenuator would end at code 15, so both are forced while busy.
   assign mode = busy | mode_req;
   assign att  = busy ? ATT_TAP0 : att_req;
+
+  // LOW-GAIN STRING
+  // The low-gain string is cut out in high-gain mode, and its lines then hold one fixed word.
+  assign segl = mode ? SEGL_HOLD : segl_trim;
 
 endmodule

@@ -18,6 +18,7 @@ module bluvane_cal_directed_tb;
   logic                 mode_req = 1'b1;
   logic [ATT_BITS-1:0]  att_req  = ATT_TAP0;
   logic [SEG_BITS-1:0]  seg;
+  logic [SEG_BITS-1:0]  segl;
   logic                 cmp_clk;
   logic                 busy;
   logic                 done;
@@ -28,7 +29,7 @@ module bluvane_cal_directed_tb;
   bluvane_cal dut (.*);
 
   // Icarus 13 reports $isunknown of a concatenation as true, so the outputs are gathered in one net first.
-  wire [SEG_BITS+TRIM_BITS+ATT_BITS+3:0] observed = {seg, cmp_clk, busy, done, trim, mode, att};
+  wire [2*SEG_BITS+TRIM_BITS+ATT_BITS+3:0] observed = {seg, segl, cmp_clk, busy, done, trim, mode, att};
 
   always #(CLK_PERIOD / 2) clk = ~clk;
 
@@ -91,10 +92,14 @@ module bluvane_cal_directed_tb;
     #1;
     if (monitor_on) begin
       if ($isunknown(observed))
-        fail($sformatf("unknown output: seg %b cmp_clk %b busy %b done %b trim %b mode %b att %b",
-                       seg, cmp_clk, busy, done, trim, mode, att));
+        fail($sformatf("unknown output: seg %b segl %b cmp_clk %b busy %b done %b trim %b mode %b att %b",
+                       seg, segl, cmp_clk, busy, done, trim, mode, att));
       if (seg !== trim_segments(trim))
         fail($sformatf("seg %b for trim %0d, table gives %b", seg, trim, trim_segments(trim)));
+      if (mode && segl !== SEGL_HOLD)
+        fail($sformatf("segl %b moved in high-gain mode", segl));
+      if (!mode && segl !== trim_low_segments(trim))
+        fail($sformatf("segl %b for trim %0d, low-gain table gives %b", segl, trim, trim_low_segments(trim)));
       if (!busy && cmp_clk)
         fail("cmp_clk high while idle");
       if (busy && done)

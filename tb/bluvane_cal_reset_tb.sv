@@ -16,6 +16,7 @@ module bluvane_cal_reset_tb;
   logic                 mode_req = 1'b0;
   logic [ATT_BITS-1:0]  att_req  = 6'b000100;
   logic [SEG_BITS-1:0]  seg;
+  logic [SEG_BITS-1:0]  segl;
   logic                 cmp_clk;
   logic                 busy;
   logic                 done;
@@ -32,15 +33,15 @@ module bluvane_cal_reset_tb;
   int checks          = 0;
 
   task automatic check_outputs(input string phase);
-    logic [SEG_BITS+TRIM_BITS+ATT_BITS+3:0] observed;
-    observed = {seg, cmp_clk, busy, done, trim, mode, att};
+    logic [2*SEG_BITS+TRIM_BITS+ATT_BITS+3:0] observed;
+    observed = {seg, segl, cmp_clk, busy, done, trim, mode, att};
     checks++;
     for (int index = 0; index < $bits(observed); index++)
       if (observed[index] !== 1'b0 && observed[index] !== 1'b1)
         unknown_outputs++;
     if ($isunknown(observed))
-      $display("UNKNOWN at %0t ps (%s): seg %b cmp_clk %b busy %b done %b trim %b mode %b att %b",
-               $time, phase, seg, cmp_clk, busy, done, trim, mode, att);
+      $display("UNKNOWN at %0t ps (%s): seg %b segl %b cmp_clk %b busy %b done %b trim %b mode %b att %b",
+               $time, phase, seg, segl, cmp_clk, busy, done, trim, mode, att);
   endtask
 
   initial begin

@@ -1,4 +1,4 @@
-* digital inputs through kit buffers on VDDD; set seg0..seg5, mode, att0..att5 and cmpclk with .param
+* digital inputs through kit buffers on VDDD; set seg0..seg5, segl0..segl5, mode, att0..att5 and cmpclk with .param
 * Each buffer input is tied to VDDD or to ground through 1 ohm, the other side through 1 Gohm,
 * so the inputs follow VDDD in a supply ramp.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -20,6 +20,24 @@ XBS4 DSEG4 0 0 VDDD VDDD SEG4 sky130_fd_sc_hd__buf_2
 RHSEG5 VDDD DSEG5 {1 + 1e9*(1 - seg5)}
 RLSEG5 DSEG5 0 {1 + 1e9*seg5}
 XBS5 DSEG5 0 0 VDDD VDDD SEG5 sky130_fd_sc_hd__buf_2
+RHSEGL0 VDDD DSEGL0 {1 + 1e9*(1 - segl0)}
+RLSEGL0 DSEGL0 0 {1 + 1e9*segl0}
+XBSL0 DSEGL0 0 0 VDDD VDDD SEGL0 sky130_fd_sc_hd__buf_2
+RHSEGL1 VDDD DSEGL1 {1 + 1e9*(1 - segl1)}
+RLSEGL1 DSEGL1 0 {1 + 1e9*segl1}
+XBSL1 DSEGL1 0 0 VDDD VDDD SEGL1 sky130_fd_sc_hd__buf_2
+RHSEGL2 VDDD DSEGL2 {1 + 1e9*(1 - segl2)}
+RLSEGL2 DSEGL2 0 {1 + 1e9*segl2}
+XBSL2 DSEGL2 0 0 VDDD VDDD SEGL2 sky130_fd_sc_hd__buf_2
+RHSEGL3 VDDD DSEGL3 {1 + 1e9*(1 - segl3)}
+RLSEGL3 DSEGL3 0 {1 + 1e9*segl3}
+XBSL3 DSEGL3 0 0 VDDD VDDD SEGL3 sky130_fd_sc_hd__buf_2
+RHSEGL4 VDDD DSEGL4 {1 + 1e9*(1 - segl4)}
+RLSEGL4 DSEGL4 0 {1 + 1e9*segl4}
+XBSL4 DSEGL4 0 0 VDDD VDDD SEGL4 sky130_fd_sc_hd__buf_2
+RHSEGL5 VDDD DSEGL5 {1 + 1e9*(1 - segl5)}
+RLSEGL5 DSEGL5 0 {1 + 1e9*segl5}
+XBSL5 DSEGL5 0 0 VDDD VDDD SEGL5 sky130_fd_sc_hd__buf_2
 RHMODE VDDD DMODE {1 + 1e9*(1 - mode)}
 RLMODE DMODE 0 {1 + 1e9*mode}
 XBM DMODE 0 0 VDDD VDDD MODE sky130_fd_sc_hd__buf_2

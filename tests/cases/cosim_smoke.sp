@@ -34,7 +34,8 @@ Ccmp CMPOUT 0 10f
 
 * LOGIC
 Xlogic CLK RST_N START CMPOUT MODE_REQ ATT_REQ0 ATT_REQ1 ATT_REQ2 ATT_REQ3 ATT_REQ4 ATT_REQ5
-+ SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 CMPCLK BUSY DONE TRIM0 TRIM1 TRIM2 TRIM3 MODE ATT0 ATT1 ATT2 ATT3 ATT4 ATT5
++ SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 SEGL0 SEGL1 SEGL2 SEGL3 SEGL4 SEGL5
++ CMPCLK BUSY DONE TRIM0 TRIM1 TRIM2 TRIM3 MODE ATT0 ATT1 ATT2 ATT3 ATT4 ATT5
 + bluvane_cal_cosim
 
 * STANDARD-CELL INPUT BUFFER
