@@ -15,14 +15,19 @@ DIGITAL = os.path.join(HERE, "common", "digital.sp")
 
 RAMP_TOP = 3.45  # the specification's ramp, at every corner
 SETTLE = 3e-6  # three 1 us ramp times; the circuit tracks a 100 us ramp as it goes
-UNTRIMMED = 8
+
+# GAIN STATES
+# name, high-gain mode and trim code. Trims 0 and 15 close and open most of LNA2's segment
+# switches, and low-gain mode closes the low-gain string's cut switches.
+STATES = (("high8", True, 8), ("high0", True, 0), ("high15", True, 15), ("low8", False, 8))
 
 # RAMPS
-# ramp time, figure, largest time step and attenuator codes. Code 5 is the one whose ladder
-# node bias lags VQ1 most. A 100 us ramp is quasi-static, and the 1 us sequences already hold
-# both codes at the top, so code 0 is run at 1 us alone. The largest step only bounds the quiet
-# stretches; Gear's error control shortens it wherever a node moves.
-RAMPS = ((1e-6, "stress_1us_v", 4e-9, (5, 0)), (100e-6, "stress_100us_v", 50e-9, (5,)))
+# ramp time, figure, largest time step and (state, attenuator code) pairs. Code 5 is the one
+# whose ladder node bias lags VQ1 most, so every state runs at code 5 and the reset state also
+# at code 0. The largest step only bounds the quiet stretches; Gear's error control shortens it
+# wherever a node moves.
+RUNS = (("high8", 0),) + tuple((name, 5) for name, _, _ in STATES)
+RAMPS = ((1e-6, "stress_1us_v", 4e-9, RUNS), (100e-6, "stress_100us_v", 50e-9, RUNS[1:]))
 
 # SUPPLY SEQUENCES
 # name, ramped supply and the level of the other one
@@ -124,14 +129,14 @@ def supplies(ramped, other, ramp):
     return (cycle, held, stop) if ramped == "vdd" else (held, cycle, stop)
 
 
-def sequence_deck(ramped, other, ramp, step, word, code, saves, raw):
+def sequence_deck(ramped, other, ramp, step, word, high_gain, code, saves, raw):
     vdd, vddd, stop = supplies(ramped, other, ramp)
     # Gear integration: the trapezoidal rule rang on the comparator's floating stack nodes and
     # showed false peaks above its rail.
     return "".join([
         circuit(vdd=vdd, vddd=vddd),
         "VGP GP SC 0\nVGN SC GN 0\n",
-        state(word, True, code),
+        state(word, high_gain, code),
         saves,
         ".option method=gear\n",
         ".control\nset filetype=binary\ntran %g %g 0 %g\nwrite %s\n.endc\n" % (step, stop, step, raw),
@@ -143,17 +148,19 @@ def sequence_deck(ramped, other, ramp, step, word, code, saves, raw):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", "")
     try:
-        word = trim_table()[UNTRIMMED]
+        words = trim_table()
+        states = {name: (words[trim], high_gain) for name, high_gain, trim in STATES}
         transistors = listing("ramp_devices", circuit(vdd="0", vddd="0") + "VGP GP SC 0\nVGN SC GN 0\n"
-                              + state(word, True, RAMPS[0][3][0]))
+                              + state(words[8], True, 5))
         saves = save_lines(transistors)
         results = []
-        for ramp, name, step, codes in RAMPS:
+        for ramp, name, step, runs in RAMPS:
             records = []
-            for code in codes:
+            for label, code in runs:
+                word, high_gain = states[label]
                 for sequence, ramped, other in SEQUENCES:
-                    deck = "ramp_%dus_%s_code%d" % (round(ramp * 1e6), sequence, code)
-                    body = sequence_deck(ramped, other, ramp, step, word, code, saves, deck + ".raw")
+                    deck = "ramp_%dus_%s_%s_code%d" % (round(ramp * 1e6), sequence, label, code)
+                    body = sequence_deck(ramped, other, ramp, step, word, high_gain, code, saves, deck + ".raw")
                     check_start(deck, run(deck, body))
                     record = scan(transistors, os.path.join(folder, deck + ".raw"), deck)
                     print("%s: %s" % (deck, record.describe()), file=sys.stderr)

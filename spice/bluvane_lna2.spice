@@ -55,6 +55,10 @@ Cw5 MID VSS 20f
 * their bootstrap capacitors on the stage side, so the island only sees the stage through two
 * open switches and sits on VQ through its own hold resistors.
 .subckt bluvane_lna2_fbn OUT IN MODE SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 SEGL0 SEGL1 SEGL2 SEGL3 SEGL4 SEGL5 VQ VDD VSS
+* 10 kohm straight across the stage, outside the coupled network. Without it the coupling caps,
+* Miller-multiplied by the stage's open-loop gain, load the first stage's outputs below 50 MHz and
+* take its self-bias loop under 45 degrees of margin in low-gain mode.
+XRD OUT IN VSS sky130_fd_pr__res_high_po w=0.35 l=9.5
 * 5 pF: 190 ohm for both at 170 MHz against a low-gain string of 400 ohm and up
 XCO OUT A sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCI B IN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -101,6 +105,7 @@ XRHL2 LB VQ VSS sky130_fd_pr__res_high_po w=0.35 l=48
 * Same network held on VQ3. PMOS 4.8 times wider than the NMOS for the same on-resistance at
 * VDD/2 of drive.
 .subckt bluvane_lna2_fbp OUT IN MODE SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 SEGL0 SEGL1 SEGL2 SEGL3 SEGL4 SEGL5 VQ VSS
+XRD OUT IN VSS sky130_fd_pr__res_high_po w=0.35 l=9.5
 XCO OUT A sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCI B IN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XRHA A VQ VSS sky130_fd_pr__res_high_po w=0.35 l=19
