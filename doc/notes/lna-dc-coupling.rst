@@ -16,3 +16,9 @@ with the same lengths and width ratio, so that the trip points track over proces
 temperature. At typical, slow_cold and fast_hot the LNA2 outputs then sit within 90 mV of the
 first stage's outputs (8-word AC bench at each corner, schematic). Any change to one stage's
 ratio must be copied into the other.
+
+The feedback networks are now AC-coupled at both ends so that their switch channels can sit on
+the quarter points (see the note on LNA2's feedback switches). A 10 kohm resistor across each
+inverter keeps its DC feedback, and the inverters are now 0.8 copies of the first stage's
+rather than 0.65, for 2 dB more untrimmed gain. Both changes keep the copy rule above, so the
+trip points still track.

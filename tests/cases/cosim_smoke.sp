@@ -45,6 +45,7 @@ Cbuf cmpclk_buf 0 5f
 .control
 set num_threads=1
 save CLK START CMPOUT CMPCLK BUSY DONE TRIM0 TRIM1 TRIM2 TRIM3 MODE ATT0 ATT3 SEG0 cmpclk_buf
+save SEGL0 SEGL1 SEGL2 SEGL3 SEGL4 SEGL5
 tran 20p 1500n
 
 * SEARCH TIMING
@@ -70,6 +71,19 @@ meas tran mode_end find v(MODE) at=$&t_end
 meas tran att3_end find v(ATT3) at=$&t_end
 let trim = 8*(trim3_v gt 0.9) + 4*(trim2_v gt 0.9) + 2*(trim1_v gt 0.9) + (trim0_v gt 0.9)
 
+* LOW-GAIN LINES
+* held on their fixed word while the search forces high gain, then the low-gain word of the result
+let segl_mid = 0
+let segl_end = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  meas tran segl_mid_bit find v(SEGL$bit) at=$&t_mid
+  meas tran segl_end_bit find v(SEGL$bit) at=$&t_end
+  let segl_mid = segl_mid + weight*(segl_mid_bit gt 0.9)
+  let segl_end = segl_end + weight*(segl_end_bit gt 0.9)
+  let weight = 2*weight
+end
+
 * BUFFER
 meas tran buf_delay trig v(CMPCLK) val=0.9 rise=1 targ v(cmpclk_buf) val=0.9 rise=1
 meas tran buf_high max v(cmpclk_buf) from=$&t_busy to=$&t_done
@@ -87,6 +101,8 @@ echo "att3_end = $&att3_end"
 echo "buf_delay_ps = $&buf_delay_ps"
 echo "buf_high_v = $&buf_high"
 echo "buf_low_v = $&buf_low"
+echo "segl_mid = $&segl_mid"
+echo "segl_end = $&segl_end"
 .endc
 
 .end

@@ -1,0 +1,95 @@
+LNA2 feedback switches: channel levels and the cut low-gain string
+===================================================================
+
+Every feedback switch of LNA2 has an RF-floating gate, which follows the RF on its channel but
+not a DC shift of it. The first circuit broke that rule in three ways:
+
+- The channels sat wherever the stage outputs sat. At fast_hot the upper outputs are well above
+  3VDD/4, so an ON low-gain-string switch (xfun.xsl3) had |Vgs| 1.877 V at the pilot.
+- On a 1 us ramp-down the outputs fall faster than the decoupled VQ3. A segment switch kept its
+  gate near VQ3 while its channel fell from 0.88 to 0.54 V (1.938 V at slow_cold).
+- In high-gain mode the low-gain string hung off the output behind its open mode switch. Its
+  OFF switches turned on for part of each cycle, rectified, and xsl0 reached 2.10 V at 0 dBm.
+
+Sharing the segment lines between the two strings and cutting the low-gain string at both ends
+does not help on its own, because every falling bit of a word change then kicks the cut island
+by about 0.2 V.
+
+Design
+------
+
+Each feedback network (one per half and side) is AC-coupled at both ends by 5 pF MIM
+capacitors, and both coupled ends sit on the quarter point of their half (VQ3 for the upper PMOS
+networks, VQ1 for the lower NMOS networks) through 20 kohm of res_high_po. This is how the
+attenuator's ladder nodes are held.
+
+- The high-gain string (base and six segments on SEG) always joins the two coupled ends.
+- The low-gain string has its own six segment lines (SEGL, six more level shifters at the top
+  level) and a cut switch at each end, driven by MODE. The cut switches' bootstrap capacitors
+  and wells are on the stage side.
+- The island between the cut switches sits on the quarter point through 50 kohm at each end,
+  so it has a resistive DC path in every mode.
+- In high-gain mode the logic holds SEGL at one fixed word (every segment switch off), so the
+  cut island is never kicked while the search runs.
+- A 10 kohm resistor runs straight from each stage output to its input, outside the coupled
+  network, and keeps the stage's DC feedback.
+
+The hold time constant is about 100 ns (20 kohm at each end against 10 pF), short against a
+1 us ramp. Each hold adds under 3 % to the output load.
+
+Every bootstrapped gate is fed through 100 kohm and tied to its stage-side terminal by a 0.3 pF
+MIM, about 30 ns, where the first circuit had 5 ns. The gate then lags its channel by under 4 %
+at 170 MHz instead of 18 %, and it still settles within the nine-cycle wait of the search.
+
+The bypass resistor
+-------------------
+
+Without the 10 kohm bypass the stability bench failed at tt (schematic):
+
+- The coupling capacitors, Miller-multiplied by LNA2's open-loop gain of about 10, put some
+  27 pF on the first stage's outputs below about 50 MHz. The first stage's self-bias loop
+  crosses unity near 15 MHz, and its margin fell from 107 to 43.6 degrees in low-gain mode at
+  trim 0. 10 pF coupling capacitors only raised it to 48.6 degrees.
+- LNA2's own loop gain fell to zero at DC, so its phase started near +180 degrees and
+  tools/phase_margin.py, which unwraps from the lowest frequency, read -286 degrees. The loop
+  itself was sound (58 degrees from +180 at the lower crossing near 19 MHz, 77 degrees at the
+  upper one near 1 GHz).
+
+The bypass gives the first stage a resistive load at those frequencies again and gives LNA2
+negative feedback at DC. With it the first stage keeps at least 62 degrees in both modes at
+tt, slow_cold and fast_hot, and LNA2's loops read normally. It costs about 1 dB of gain, which
+the table change took back, and it carries only the small DC difference between the two
+stages' outputs.
+
+Results
+-------
+
+All figures are from the schematic, at the corner named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench, corner
+     - First circuit
+     - Now
+   * - Stress, 1 us ramps
+     - ramp, slow_cold
+     - 1.938 V
+     - RAMP1US
+   * - Phase margin, LNA1 / LNA2
+     - stability, tt
+     - 107 / 69 deg
+     - 62.6 / 74.5 deg
+   * - Gain droop, 470 to 750 MHz
+     - droop, worst corner
+     - 1.28 dB
+     - DROOP
+   * - Supply power
+     - power, tt
+     - 20.7 mW
+     - POWER
+   * - S11, 170 to 860 MHz
+     - s11, slow_cold
+     - -11.9 dB
+     - S11
