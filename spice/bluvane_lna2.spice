@@ -46,8 +46,7 @@ Cw5 MID VSS 20f
 * FEEDBACK NETWORK, LOWER HALF (NMOS SWITCHES, HIGH IS ON)
 * The network is AC-coupled at both ends, and its nodes sit on VQ (VQ1 here) through the hold
 * resistors, so every switch channel stays at its quarter point whatever the stage outputs do at
-* DC or on a supply ramp. The stage loses no DC feedback, because LNA2 already runs open loop at
-* DC on the first stage's stiff outputs.
+* DC or on a supply ramp.
 * High-gain string: 560 ohm base plus six segments whose open-minus-shorted resistances are
 * 35 to 1120 ohm in binary steps with an 80 ohm switch. The low-gain string joins it in
 * parallel in low-gain mode through the cut switches at its two ends, and has its own six
@@ -59,7 +58,7 @@ Cw5 MID VSS 20f
 * Miller-multiplied by the stage's open-loop gain, load the first stage's outputs below 50 MHz and
 * take its self-bias loop under 45 degrees of margin in low-gain mode.
 XRD OUT IN VSS sky130_fd_pr__res_high_po w=0.35 l=9.5
-* 5 pF: 190 ohm for both at 170 MHz against a low-gain string of 400 ohm and up
+* 5 pF: 190 ohm each at 170 MHz against a low-gain string of 400 ohm and up
 XCO OUT A sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCI B IN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * 20 kohm each: 100 ns with both caps, so the channels follow VQ through a 1 us ramp, and

@@ -64,7 +64,9 @@ stages' outputs.
 Results
 -------
 
-All figures are from the schematic, at the corner named.
+All figures are from the schematic. The overload states are those of the overload bench (0 dBm
+at 170 and 600 MHz, calibrated trim, low-gain mode, trims 0 and 15, attenuator codes 0 and 5),
+scanned for LNA2's devices alone.
 
 .. list-table::
    :header-rows: 1
@@ -73,23 +75,47 @@ All figures are from the schematic, at the corner named.
      - Bench, corner
      - First circuit
      - Now
-   * - Stress, 1 us ramps
+   * - Stress of LNA2's switches at 0 dBm
+     - overload, fast_hot
+     - 2.10 V (xsl0)
+     - 1.879 V (xflp.xs5, trim 0, 170 MHz)
+   * - Stress, 1 us ramps, every gain state
      - ramp, slow_cold
      - 1.938 V
-     - RAMP1US
+     - 1.865 V (xfln.xs1, trim 15, VDDD ramp)
    * - Phase margin, LNA1 / LNA2
      - stability, tt
      - 107 / 69 deg
      - 62.6 / 74.5 deg
+   * - Phase margin, LNA1 / LNA2
+     - stability, slow_cold
+     -
+     - 62.2 / 67.0 deg
+   * - Phase margin, LNA1 / LNA2
+     - stability, fast_hot
+     -
+     - 71.6 / 90.8 deg
    * - Gain droop, 470 to 750 MHz
-     - droop, worst corner
-     - 1.28 dB
-     - DROOP
+     - droop, tt / slow_cold / fast_hot
+     - 1.02 to 1.28 dB
+     - 0.17 / 0.16 / 0.26 dB
    * - Supply power
      - power, tt
      - 20.7 mW
-     - POWER
+     - 22.8 mW
    * - S11, 170 to 860 MHz
-     - s11, slow_cold
-     - -11.9 dB
-     - S11
+     - s11, tt / slow_cold / fast_hot
+     - -13.3 dB at tt, -11.9 dB at slow_cold
+     - -13.7 / -12.5 / -13.3 dB
+   * - Start-up after a 1 us ramp
+     - startup, tt / slow_cold / fast_hot
+     - 0 us
+     - 0.006 / 0.014 / 0 us
+
+At 0 dBm the worst LNA2 device is now the upper input PMOS (xmp5p, |Vgs| 1.896 V at trim 15
+and 170 MHz). Its gate is the first stage's OUTUP, so this is the same excursion as the first
+stage's MP1P (|Vds| 1.896 V). A clamp holding OUTUP at or above about VMID bounds both at
+VDD/2; that clamp is not in this schematic.
+
+The coupling capacitors also flatten the gain across the band. At 470 MHz they add more
+reactance to the feedback than at 750 MHz, which offsets most of the stage's roll-off.
