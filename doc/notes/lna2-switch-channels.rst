@@ -5,7 +5,7 @@ Every feedback switch of LNA2 has an RF-floating gate, which follows the RF on i
 not a DC shift of it. The first circuit broke that rule in three ways:
 
 - The channels sat wherever the stage outputs sat. At fast_hot the upper outputs are well above
-  3VDD/4, so an ON low-gain-string switch (xfun.xsl3) had |Vgs| 1.877 V at the pilot.
+  3VDD/4, so an ON low-gain-string switch (xfun.xsl3) had ``|Vgs|`` 1.877 V at the pilot.
 - On a 1 us ramp-down the outputs fall faster than the decoupled VQ3. A segment switch kept its
   gate near VQ3 while its channel fell from 0.88 to 0.54 V (1.938 V at slow_cold).
 - In high-gain mode the low-gain string hung off the output behind its open mode switch. Its
@@ -111,11 +111,28 @@ scanned for LNA2's devices alone.
      - startup, tt / slow_cold / fast_hot
      - 0 us
      - 0.006 / 0.014 / 0 us
+   * - Noise figure, maximum gain
+     - nf, tt / slow_cold / fast_hot
+     - 4.96 / 4.34 / 5.51 dB
+     - 4.66 / 3.97 / 5.39 dB
+   * - IIP3, tones at -28 dBm
+     - iip3 (-28 dBm run read alone), fast_hot
+     - -10.3 dBm
+     - -8.1 dBm
+   * - Calibrated gain, cycles, detector and comparator stress
+     - cal, tt
+     - 19.97 dB, 46.1 cycles
+     - 19.96 dB (trim 5), 46.1 cycles, 1.833 V
 
-At 0 dBm the worst LNA2 device is now the upper input PMOS (xmp5p, |Vgs| 1.896 V at trim 15
+At 0 dBm the worst LNA2 device is now the upper input PMOS (xmp5p, ``|Vgs|`` 1.896 V at trim 15
 and 170 MHz). Its gate is the first stage's OUTUP, so this is the same excursion as the first
-stage's MP1P (|Vds| 1.896 V). A clamp holding OUTUP at or above about VMID bounds both at
+stage's MP1P (``|Vds|`` 1.896 V). A clamp holding OUTUP at or above about VMID bounds both at
 VDD/2; that clamp is not in this schematic.
+
+The iip3 bench itself gives no figure at fast_hot or slow_cold now, because IM3 at its lower
+level lies within 10 dB of the transient's numerical floor. The figure above is the bench's
+-28 dBm run alone, whose IM3 is 14 dB above that floor, with an IM3 slope of 3.0 dB/dB down to
+-33 dBm.
 
 The coupling capacitors also flatten the gain across the band. At 470 MHz they add more
 reactance to the feedback than at 750 MHz, which offsets most of the stage's roll-off.
