@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "common"))
@@ -15,6 +16,8 @@ DIGITAL = os.path.join(HERE, "common", "digital.sp")
 
 RAMP_TOP = 3.45  # the specification's ramp, at every corner
 SETTLE = 3e-6  # three 1 us ramp times; the circuit tracks a 100 us ramp as it goes
+# sequences run three at a time, each ngspice run on one thread
+WORKERS = 3
 
 # GAIN STATES
 # name, high-gain mode and trim code. Trims 0 and 15 close and open most of LNA2's segment
@@ -153,19 +156,25 @@ def main():
         transistors = listing("ramp_devices", circuit(vdd="0", vddd="0") + "VGP GP SC 0\nVGN SC GN 0\n"
                               + state(words[8], True, 5))
         saves = save_lines(transistors)
-        results = []
-        for ramp, name, step, runs in RAMPS:
-            records = []
-            for label, code in runs:
-                word, high_gain = states[label]
-                for sequence, ramped, other in SEQUENCES:
-                    deck = "ramp_%dus_%s_%s_code%d" % (round(ramp * 1e6), sequence, label, code)
-                    body = sequence_deck(ramped, other, ramp, step, word, high_gain, code, saves, deck + ".raw")
-                    check_start(deck, run(deck, body))
-                    record = scan(transistors, os.path.join(folder, deck + ".raw"), deck)
-                    print("%s: %s" % (deck, record.describe()), file=sys.stderr)
-                    records.append(record)
-            results.append((name, stress.worst_of(records)))
+        jobs = [(ramp, name, step, label, code, sequence, ramped, other)
+                for ramp, name, step, runs in RAMPS
+                for label, code in runs
+                for sequence, ramped, other in SEQUENCES]
+
+        def one(job):
+            ramp, name, step, label, code, sequence, ramped, other = job
+            word, high_gain = states[label]
+            deck = "ramp_%dus_%s_%s_code%d" % (round(ramp * 1e6), sequence, label, code)
+            body = sequence_deck(ramped, other, ramp, step, word, high_gain, code, saves, deck + ".raw")
+            check_start(deck, run(deck, body))
+            return name, deck, scan(transistors, os.path.join(folder, deck + ".raw"), deck)
+
+        records = {name: [] for _, name, _, _ in RAMPS}
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            for name, deck, record in pool.map(one, jobs):
+                print("%s: %s" % (deck, record.describe()), file=sys.stderr)
+                records[name].append(record)
+        results = [(name, stress.worst_of(records[name])) for _, name, _, _ in RAMPS]
     except (DeckError, MeasureError, OSError) as error:
         fail(str(error))
     for name, worst in results:
