@@ -10,26 +10,23 @@ VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
 
 * PILOT AND REFERENCE
-* 40 mV from the generator puts about 20 mV peak across the matched pins.
-* The reference is ten times the pin voltage itself, sensed without load and passed through a
-* matched delay line that sets its phase: one 600 MHz period (1.667 ns) for 0 degrees, plus 208 ps
-* for 45 and 417 ps for 90. A zero-length line would force femtosecond time steps.
-.param pilot=40m refdelay=1.6667n
+* 40 mV from the generator puts about 20 mV peak across matched pins. The reference tone has
+* sources of its own, 100 mV a side through 50 ohm, ten times the matched pin amplitude, so the
+* pins' own match error reaches the calibration as it will on a tester. refphase is in degrees.
+.param pilot=40m refphase=0
 VGP GP SC dc 0 sin(0 {pilot/2} 600e6)
 VGN SC GN dc 0 sin(0 {pilot/2} 600e6)
-BSENSE SENSE 0 V=v(INP,INN)
-RSENSE SENSE SENSED 50
-TDELAY SENSED 0 DELAYED 0 z0=50 td={refdelay}
-RDELAY DELAYED 0 50
-BRP REFPS 0 V=10*v(DELAYED)
-BRN REFNS 0 V=-10*v(DELAYED)
+VRP REFPS 0 dc 0 sin(0 {5*pilot/2} 600e6 0 0 {refphase})
+VRN 0 REFNS dc 0 sin(0 {5*pilot/2} 600e6 0 0 {refphase})
 RRP REFPS REFP 50
 RRN REFNS REFN 50
 
 * CLOCK, RESET AND START
 VCLK CLK 0 pulse(0 {vddd} 12.5n 0.5n 0.5n 12n 25n)
+* Trim 8 is held from reset until the start at 300 ns, so the gain before the search is read
+* in a settled window.
 VRST RST_N 0 pwl(0 0 30n 0 30.5n {vddd})
-VSTART START 0 pwl(0 0 60n 0 60.5n {vddd} 110n {vddd} 110.5n 0)
+VSTART START 0 pwl(0 0 300n 0 300.5n {vddd} 350n {vddd} 350.5n 0)
 VMREQ MODE_REQ 0 {vddd}
 VAR0 ATT_REQ0 0 {vddd}
 VAR1 ATT_REQ1 0 0
@@ -63,21 +60,25 @@ XDUT INP INN OUTP OUTN REFP REFN SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 MODE ATT0 ATT1 AT
 .control
 save v(start) v(done) v(busy) v(trim0) v(trim1) v(trim2) v(trim3)
 * the detectors and the comparator, for their stress figure
-save v(inp) v(inn) v(outp) v(outn) v(refp) v(refn) v(cmpclk) v(cmpout) v(vddd) v(xdut.detout) v(xdut.detref) v(xdut.xcomp.an) v(xdut.xcomp.ap) v(xdut.xcomp.clkf) v(xdut.xcomp.dn) v(xdut.xcomp.dp) v(xdut.xcomp.fn) v(xdut.xcomp.fp) v(xdut.xcomp.gn) v(xdut.xcomp.gp) v(xdut.xcomp.ln) v(xdut.xcomp.lp) v(xdut.xcomp.q) v(xdut.xcomp.qb) v(xdut.xcomp.sq) v(xdut.xcomp.sqb) v(xdut.xcomp.st) v(xdut.xcomp.tail) v(xdut.xdetout.an) v(xdut.xdetout.ap) v(xdut.xdetout.hold) v(xdut.xdetref.an) v(xdut.xdetref.ap) v(xdut.xdetref.hold)
-tran 50p 1350n 0 50p
+save v(inp) v(inn) v(outp) v(outn) v(refp) v(refn) v(cmpclk) v(cmpout) v(vddd) v(xdut.detout) v(xdut.detref) v(xdut.xcomp.an) v(xdut.xcomp.ap) v(xdut.xcomp.clkf) v(xdut.xcomp.dn) v(xdut.xcomp.dp) v(xdut.xcomp.fn) v(xdut.xcomp.fp) v(xdut.xcomp.gn) v(xdut.xcomp.gp) v(xdut.xcomp.ln) v(xdut.xcomp.lp) v(xdut.xcomp.q) v(xdut.xcomp.qb) v(xdut.xcomp.sq) v(xdut.xcomp.sqb) v(xdut.xcomp.st) v(xdut.xcomp.tail) v(xdut.xdetout.an) v(xdut.xdetout.ap) v(xdut.xdetout.hold) v(xdut.xdetref.an) v(xdut.xdetref.ap) v(xdut.xdetref.hold) v(xdut.xdetout.gainp) v(xdut.xdetout.gainn) v(xdut.xdetout.xgain.gp) v(xdut.xdetout.xgain.gn) v(xdut.xdetout.xgain.sp) v(xdut.xdetout.xgain.sn) v(xdut.xdetref.gainp) v(xdut.xdetref.gainn) v(xdut.xdetref.xgain.gp) v(xdut.xdetref.xgain.gn) v(xdut.xdetref.xgain.sp) v(xdut.xdetref.xgain.sn)
+* Gear integration, because the trapezoidal rule rings on the comparator's stack nodes and
+* adds false overshoot to the stress figure.
+option method=gear
+tran 50p 1600n 0 50p
 * 0.9 V is mid-rail of VDDD at every corner
 meas tran tstart when v(start)=0.9 rise=1
 meas tran tdone when v(done)=0.9 rise=1
 let cycles = (tdone - tstart)/25n
 echo "cycles = $&cycles"
 let trim = (v(trim0) gt 0.9) + 2*(v(trim1) gt 0.9) + 4*(v(trim2) gt 0.9) + 8*(v(trim3) gt 0.9)
-meas tran trim_code find trim at=1340n
+meas tran trim_code find trim at=1590n
 echo "trim_code = $&trim_code"
 let done_ns = tdone*1e9
 echo "done_ns = $&done_ns"
+
 set filetype=binary
-write cal.raw v(inp) v(inn) v(outp) v(outn)
-write stress.raw v(inp) v(inn) v(outp) v(outn) v(refp) v(refn) v(cmpclk) v(cmpout) v(vddd) v(xdut.detout) v(xdut.detref) v(xdut.xcomp.an) v(xdut.xcomp.ap) v(xdut.xcomp.clkf) v(xdut.xcomp.dn) v(xdut.xcomp.dp) v(xdut.xcomp.fn) v(xdut.xcomp.fp) v(xdut.xcomp.gn) v(xdut.xcomp.gp) v(xdut.xcomp.ln) v(xdut.xcomp.lp) v(xdut.xcomp.q) v(xdut.xcomp.qb) v(xdut.xcomp.sq) v(xdut.xcomp.sqb) v(xdut.xcomp.st) v(xdut.xcomp.tail) v(xdut.xdetout.an) v(xdut.xdetout.ap) v(xdut.xdetout.hold) v(xdut.xdetref.an) v(xdut.xdetref.ap) v(xdut.xdetref.hold)
+write cal.raw v(inp) v(inn) v(outp) v(outn) v(refp) v(refn)
+write stress.raw v(inp) v(inn) v(outp) v(outn) v(refp) v(refn) v(cmpclk) v(cmpout) v(vddd) v(xdut.detout) v(xdut.detref) v(xdut.xcomp.an) v(xdut.xcomp.ap) v(xdut.xcomp.clkf) v(xdut.xcomp.dn) v(xdut.xcomp.dp) v(xdut.xcomp.fn) v(xdut.xcomp.fp) v(xdut.xcomp.gn) v(xdut.xcomp.gp) v(xdut.xcomp.ln) v(xdut.xcomp.lp) v(xdut.xcomp.q) v(xdut.xcomp.qb) v(xdut.xcomp.sq) v(xdut.xcomp.sqb) v(xdut.xcomp.st) v(xdut.xcomp.tail) v(xdut.xdetout.an) v(xdut.xdetout.ap) v(xdut.xdetout.hold) v(xdut.xdetref.an) v(xdut.xdetref.ap) v(xdut.xdetref.hold) v(xdut.xdetout.gainp) v(xdut.xdetout.gainn) v(xdut.xdetout.xgain.gp) v(xdut.xdetout.xgain.gn) v(xdut.xdetout.xgain.sp) v(xdut.xdetout.xgain.sn) v(xdut.xdetref.gainp) v(xdut.xdetref.gainn) v(xdut.xdetref.xgain.gp) v(xdut.xdetref.xgain.gn) v(xdut.xdetref.xgain.sp) v(xdut.xdetref.xgain.sn)
 listing e > listing.txt
 .endc
 .end

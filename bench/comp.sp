@@ -141,8 +141,11 @@ end
 * OFFSET
 * Each ramp decision is read 20 ns after its rising edge, with the difference at the pins at
 * the edge. The offset lies halfway between the last decision on the starting side and the
-* next one. A ramp that starts on the wrong side or never turns over prints failed.
+* next one, and is printed as a magnitude.
 let ramp_decisions = 80
+meas tran ramp_first find v(diff) at=800n
+meas tran ramp_last find v(diff) at=4790n
+let ramp_span_v = abs(ramp_last - ramp_first)
 let start_high = polarity_v lt 0
 let ramp_level = vector(ramp_decisions)
 let ramp_high = vector(ramp_decisions)
@@ -170,11 +173,12 @@ while index < ramp_decisions
   end
   let index = index + 1
 end
-set offset_found = 0
+* A ramp that starts on the wrong side or never turns over reads as the half span plus 1 mV,
+* which the offset row rejects.
+let comp_offset_mv = 1000*ramp_span_v/2 + 1
 if ramp_high[0] eq start_high
   if last_start lt ramp_decisions - 1
-    let comp_offset_mv = 500*(ramp_level[last_start] + ramp_level[last_start + 1])
-    set offset_found = 1
+    let comp_offset_mv = abs(500*(ramp_level[last_start] + ramp_level[last_start + 1]))
   end
 end
 
@@ -224,6 +228,25 @@ let stress = max(stress, terminals(v(xdut.sq), v(xdut.gn), v(xdut.q)))
 let stress = max(stress, terminals(v(xdut.sqb), v(xdut.gp), v(xdut.qb)))
 let comp_stress_v = vecmax(stress)
 
+* NODES OUTSIDE THE RAILS
+* Largest excursion of any internal node below VSS or above VDDD.
+let low = min(v(xdut.lp), v(xdut.ln))
+let low = min(low, min(v(xdut.dp), v(xdut.dn)))
+let low = min(low, min(v(xdut.fp), v(xdut.fn)))
+let low = min(low, min(v(xdut.gp), v(xdut.gn)))
+let low = min(low, min(v(xdut.q), v(xdut.qb)))
+let low = min(low, min(v(xdut.sq), v(xdut.sqb)))
+let low = min(low, min(v(xdut.st), v(out)))
+let high = max(v(xdut.lp), v(xdut.ln))
+let high = max(high, max(v(xdut.dp), v(xdut.dn)))
+let high = max(high, max(v(xdut.fp), v(xdut.fn)))
+let high = max(high, max(v(xdut.gp), v(xdut.gn)))
+let high = max(high, max(v(xdut.q), v(xdut.qb)))
+let high = max(high, max(v(xdut.sq), v(xdut.sqb)))
+let high = max(high, max(v(xdut.st), v(out)))
+let below_vss_mv = max(0, -1000*vecmin(low))
+let above_vddd_mv = max(0, 1000*vecmax(high - v(vddd_dut)))
+
 * INPUT KICKBACK
 * Largest excursion of INP from its level just before a clock edge.
 meas tran inp_before find v(inp) at=99n
@@ -244,11 +267,9 @@ echo "idle_na = $&idle_na"
 echo "kickback_mv = $&kickback_mv"
 echo "comp_stress_v = $&comp_stress_v"
 echo "ramp_changes = $&ramp_changes"
-if $offset_found eq 1
-  echo "comp_offset_mv = $&comp_offset_mv"
-else
-  echo "comp_offset_mv = failed"
-end
+echo "comp_offset_mv = $&comp_offset_mv"
+echo "below_vss_mv = $&below_vss_mv"
+echo "above_vddd_mv = $&above_vddd_mv"
 .endc
 
 .end

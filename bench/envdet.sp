@@ -119,7 +119,7 @@ let last_down = vecmax(outside_down*time)
 let settle_down_ns = 1e9*(last_down - 800e-9)
 
 * COMPARATOR DECISIONS
-* Equal tones leave the output detector 0.25 dB low (CMPOUT low), and +2 dB sets it high.
+* Equal tones leave the output detector its skew low (CMPOUT low), and +2 dB sets it high.
 meas tran decision_1 find v(cmp_out) at=395n
 meas tran decision_2 find v(cmp_out) at=795n
 meas tran decision_3 find v(cmp_out) at=1195n

@@ -25,9 +25,12 @@ XRT TAIL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35 ; about 40 kohm, 15 uA in
 * STRONGARM LATCH
 * The tail switch starts the evaluation. Its pair is driven from the preamplifier near 1 V,
 * so the pair and not the switch sets the branch currents.
+* When ST falls, the pair's channel forms and draws part of its charge from DP and DN while
+* only the reset switches hold them. A 6/1 pair lifted DP 180 mV above VDDD at ff and -40 C,
+* so the pair is small and the drain reset switches are twice as wide as the others.
 XMT ST CLKF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; tail switch
-XMAP DP AP ST VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 ; 6 um2, 0.2 mV at the input after the gain
-XMAN DN AN ST VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 ; matches MAP
+XMAP DP AP ST VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 um2, about 0.5 mV at the input after the gain
+XMAN DN AN ST VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; matches MAP
 XMNP LN LP DP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cross-coupled NMOS
 XMNN LP LN DN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; matches MNP
 XMPP LN LP VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cross-coupled PMOS
@@ -36,8 +39,8 @@ XMPN LP LN VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * RESET
 XMRLN LN CLKF VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMRLP LP CLKF VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XMRDP DP CLKF VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XMRDN DN CLKF VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMRDP DP CLKF VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; holds DP while the pair turns on
+XMRDN DN CLKF VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; matches MRDP
 
 * At reset the low latch output coupled into the high one through the cross-coupled
 * gate-drain capacitance as it rose, and pushed it 76 mV above VDDD at tt. The equaliser
@@ -54,6 +57,9 @@ XMBP1 FP LP VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 XMBN1 FP LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 XMBP2 FN LN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
 XMBN2 FN LN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* LP rising at reset couples into FP through the first inverter before it can pull FP down.
+XCFP FP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 10 fF, damps that step
+XCFN FN VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; matches XCFP
 XMBP3 GP FP VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; weak pull-up, slow GP rise at reset
 XMBN3 GP FP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 XMBP4 GN FN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; weak pull-up, slow GN rise at reset

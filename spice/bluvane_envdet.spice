@@ -1,14 +1,57 @@
+* bluvane_rfgain
+.subckt bluvane_rfgain INP INN OUTP OUTN VDDD VSS
+
+* INPUT COUPLING
+XCIP INP GP sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 fF, about 0.9 of the input reaches the gate
+XCIN INN GN sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; matches CIP
+XRGP GP BIAS VSS sky130_fd_pr__res_high_po w=0.35 l=44 ; about 45 kohm, 8 MHz high-pass with CIP
+XRGN GN BIAS VSS sky130_fd_pr__res_high_po w=0.35 l=44 ; matches RGP
+
+* GATE BIAS
+XRBU VDDD BIAS VSS sky130_fd_pr__res_high_po w=0.35 l=16 ; about 17 kohm
+XRBD BIAS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29 ; about 30 kohm, BIAS near 0.64 VDDD
+XCB BIAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
+
+* DEGENERATED PAIR
+* The gain is the load over the degeneration and 1/gm, about 2.2 at 600 MHz. Each side has its
+* own tail resistor and the degeneration is one resistor between the sources, so the
+* degeneration has no mismatch between the sides and the tails set only the bias.
+XMP OUTN GP SP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 ; 0.3 mA at tt, gm about 4 mS
+XMN OUTP GN SN VSS sky130_fd_pr__nfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 ; matches MP
+XRD SP SN VSS sky130_fd_pr__res_high_po w=4 l=3 ; about 330 ohm across the sources
+XRTP SP VSS VSS sky130_fd_pr__res_high_po w=3 l=8 ; about 1 kohm tail
+XRTN SN VSS VSS sky130_fd_pr__res_high_po w=3 l=8 ; matches RTP
+
+* LOADS
+XRLP VDDD OUTN VSS sky130_fd_pr__res_high_po w=3 l=11 ; about 1.3 kohm, 33 um2 for 0.4 % matching
+XRLN VDDD OUTP VSS sky130_fd_pr__res_high_po w=3 l=11 ; matches RLP
+
+* WIRE-LOAD ESTIMATES
+Cw1 GP VSS 2f ; coupling cap to gate
+Cw2 GN VSS 2f ; coupling cap to gate
+Cw3 OUTP VSS 4f ; drain to the detector's coupling cap
+Cw4 OUTN VSS 4f ; drain to the detector's coupling cap
+Cw5 SP VSS 2f ; source to degeneration
+Cw6 SN VSS 2f ; source to degeneration
+.ends
+
 * bluvane_envdet
-* output_detector=1 selects the detector on OUTP/OUTN, whose input divider is 0.25 dB weaker
+* output_detector=1 selects the detector on OUTP/OUTN, whose input divider is 0.06 dB weaker
 * than that of the reference detector (output_detector=0, the default).
 .subckt bluvane_envdet INP INN OUT VDDD VSS output_detector=0
 
+* RF GAIN
+* The diodes see about twice the input amplitude, so the detector difference moves about
+* three times faster with the input and the pair's offset counts three times less.
+XGAIN INP INN GAINP GAINN VDDD VSS bluvane_rfgain
+
 * INPUT DIVIDERS
 * The lower arm is only the diode and its junctions, with no trim cap. The output detector
-* takes its 0.25 dB from a smaller coupling cap, which lowers its input capacitance where a
-* larger lower arm would raise it. Bottom plates face the inputs, to keep their parasitic off AP/AN.
-XCCP INP AP sky130_fd_pr__cap_mim_m3_1 w={12 - 1.34*output_detector} l={12 - 1.34*output_detector} ; 295 fF, or 234 fF for -0.25 dB
-XCCN INN AN sky130_fd_pr__cap_mim_m3_1 w={12 - 1.34*output_detector} l={12 - 1.34*output_detector} ; matches CCP
+* takes its skew from a smaller coupling cap. The skew is 0.25 dB, half a trim step, less the
+* 0.19 dB by which the matched pins fall short of half the generator voltage.
+* Bottom plates face the inputs, to keep their parasitic off AP/AN.
+XCCP GAINP AP sky130_fd_pr__cap_mim_m3_1 w={12 - 0.3*output_detector} l={12 - 0.3*output_detector} ; 295 fF, or 280 fF for the skew
+XCCN GAINN AN sky130_fd_pr__cap_mim_m3_1 w={12 - 0.3*output_detector} l={12 - 0.3*output_detector} ; matches CCP
 
 * INPUT BIAS
 * AP and AN are fed straight from VDDD, each through a resistor that carries half the bleed.

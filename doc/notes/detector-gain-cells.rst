@@ -1,0 +1,67 @@
+Gain cells ahead of the detectors
+=================================
+
+The first detector moved only 6.9 mV per dB at balance (envdet bench, tt, schematic), so the
+diode pair's offset of 1.09 mV (1 sigma) alone was 0.16 dB, or 0.5 dB at 3 sigma, against a
+budget of 0.35 dB at 3 sigma for the pair, the comparator and any gain ahead of them. Gain
+after the detectors would raise the pair's offset with the signal, so the amplitude at the
+diodes must rise instead.
+
+Each detector now has its own RF gain cell (bluvane_rfgain, in the detector's file) between
+its input pins and its coupling capacitors. The cell is an NMOS pair with resistor loads. The
+inputs are AC-coupled through 400 fF and biased from a divider at about 0.64 VDDD. Each source
+has its own 1 kohm tail resistor, and one 330 ohm resistor between the sources sets the
+differential degeneration, so the degeneration has no mismatch between the sides. The gain is
+about 2.2 from the pins to the cell's outputs at 600 MHz (2.17 at tt in the cal bench), and
+the cell draws about 0.65 mA from VDDD at tt, 1.2 mW for each detector.
+
+The two cells are identical. The output detector keeps its skew in its coupling capacitors
+after the gain cell, and the skew is now about 0.06 dB instead of 0.25 dB, because the
+reference tone no longer copies the pins. The pins carry 0.487 to 0.491 of the generator
+voltage, so a reference set to ten times the matched pin amplitude already leaves the search's
+threshold about 0.19 dB above 20 dB.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - Slope at balance
+     - 6.9 mV/dB
+     - 17.5 mV/dB
+     - envdet bench, tt, schematic
+   * - Input capacitance
+     - 38.7 fF
+     - 42.6 fF
+     - envdet bench, tt, schematic
+   * - Settling to 0.1 dB after +2 dB / -2 dB
+     - 120 / 122 ns
+     - 173 / 144 ns
+     - envdet bench, tt, schematic
+   * - Ripple at the output
+     - 0.009 mV
+     - 0.030 mV
+     - envdet bench, tt, schematic
+   * - Balance without mismatch
+     -
+     - 0.06 dB
+     - offset bench, tt, schematic
+
+Systematic difference between the instances
+-------------------------------------------
+
+The offset bench drives both detectors from 50 ohm per side, the output side on VQ1 and the
+reference side on ground, ramps the output level up and down across 1.2 dB and clocks the
+comparator every 50 ns. The mean of the rising and falling crossings is the balance. Without
+mismatch it lies at 0.06 dB at tt, which is the skew of the coupling capacitors alone
+(0.045 dB between two equal sources in the envdet bench, within the 0.06 dB step of the ramp),
+so the two instances now differ by nothing else that the bench can resolve.
+
+The first offset bench drove the output side through 500 ohm, and its balance read 0.21 dB at
+tt. That was the source's loss into the gain cell's input, which the calibration never sees,
+because it compares the voltages at the pins. Both sides are now driven through 50 ohm.
