@@ -42,7 +42,7 @@ Cw6 SN VSS 2f ; source to degeneration
 
 * RF GAIN
 * The diodes see about twice the input amplitude, so the detector difference moves about
-* three times faster with the input and the pair's offset counts three times less.
+* two and a half times faster with the input and the pair's offset counts that much less.
 XGAIN INP INN GAINP GAINN VDDD VSS bluvane_rfgain
 
 * INPUT DIVIDERS
