@@ -11,13 +11,17 @@ Vq1 q1 0 {vdd/4}
 * side sits on VQ1, also behind 50 ohm, because the calibration compares the voltages at the
 * pins and a higher source impedance would add its own loss to the balance. Its amplitude in dB
 * against the reference follows level_db: held at the bottom of the span, ramped up across it
-* and back down.
+* and back down. The span is centred on the output detector's skew.
+* skew_db is the output detector's designed skew, which the offset is taken from.
 .param amplitude=0.1
-.param span_db=1.2
+.param skew_db=0.34
+.param centre_db=0.35
+.param span_db=1.3
 .param settle=300n
 .param ramp_time=1000n
-.param bottom_db={-span_db/2}
-.param top_db={span_db/2}
+.param bottom_db={centre_db - span_db/2}
+.param top_db={centre_db + span_db/2}
+Vskew skew_level 0 {skew_db}
 Vlevel level_db 0 pwl(0 {bottom_db} {settle} {bottom_db} {settle + ramp_time} {top_db} {settle + 2*ramp_time} {bottom_db})
 Bout_p src_out_p q1 V = {amplitude}*pow(10, v(level_db)/20)*sin(2*pi*600e6*time)
 Bout_n src_out_n q1 V = -{amplitude}*pow(10, v(level_db)/20)*sin(2*pi*600e6*time)
@@ -42,7 +46,7 @@ Xload cmp_out 0 0 vddd vddd cmp_buffered sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save level_db det_out det_ref clk cmp_out vddd
+save level_db det_out det_ref clk cmp_out vddd skew_level
 
 * Gear integration and 20 ps steps, as in the comparator bench.
 option method=gear
@@ -50,6 +54,7 @@ tran 20p 2300n 0 20p
 
 meas tran vddd_v find v(vddd) at=10n
 let half = vddd_v/2
+meas tran skew find v(skew_level) at=10n
 let stop = 2300e-9
 
 * DECISIONS
@@ -128,7 +133,9 @@ end
 echo "decisions = $&count"
 echo "flips = $&flips"
 echo "hysteresis_db = $&hysteresis_db"
+let offset_db = balance_db - skew
 echo "balance_db = $&balance_db"
+echo "offset_db = $&offset_db"
 .endc
 
 .end

@@ -16,10 +16,8 @@ about 2.2 from the pins to the cell's outputs at 600 MHz (2.17 at tt in the cal 
 the cell draws about 0.65 mA from VDDD at tt, 1.2 mW for each detector.
 
 The two cells are identical. The output detector keeps its skew in its coupling capacitors
-after the gain cell, and the skew is now about 0.06 dB instead of 0.25 dB, because the
-reference tone no longer copies the pins. The pins carry 0.487 to 0.491 of the generator
-voltage, so a reference set to ten times the matched pin amplitude already leaves the search's
-threshold about 0.19 dB above 20 dB.
+after the gain cell. The skew is 0.34 dB, because the reference tone no longer copies the pins
+(see the note on the reference tone and the input match).
 
 Results
 -------
