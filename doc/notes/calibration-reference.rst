@@ -43,11 +43,30 @@ The skew now takes out the mean of the three measured match errors (-0.09 dB) in
 calibrated gain's budget of 1 dB on its own. It is set by the first stage's input impedance,
 and only a flatter input match over temperature and process can narrow it.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Skew 0.06 dB
+     - Skew 0.34 dB
+   * - tt
+     - 19.912 dB (trim 8)
+     - 20.504 dB (trim 9)
+   * - slow_cold
+     - 18.930 dB (trim 8)
+     - 19.596 dB (trim 9)
+   * - fast_hot
+     - 19.750 dB (trim 13)
+     - 20.169 dB (trim 14)
+
+All from the cal bench on the schematic, reference phase 0 degrees.
+
 Reference phase
 ---------------
 
 The reference tone's phase is a bench parameter (``refphase``, in degrees). The detectors see
-only amplitudes, and the search is run at 0, 45 and 90 degrees at tt.
+only amplitudes. At tt with the 0.34 dB skew, 0, 45 and 90 degrees all ended at trim 9 with
+20.504 dB, so the spread is under 0.001 dB (cal bench, schematic).
 
 Gain before the search
 ----------------------
@@ -74,6 +93,10 @@ schematic).
      - 18.931 dB
      - 19.171 dB
      - 0.24 dB
+   * - fast_hot
+     - 17.703 dB
+     - 17.887 dB
+     - 0.18 dB
 
 The gap at slow_cold is over 0.2 dB and is not a settling error, because the gain at trim 8
 after the search (18.930 dB, 1.5 us) equals the one before it. In the transient the outputs'

@@ -36,6 +36,11 @@ Results at ff, -40 C, VDDD = 1.85 V (comp bench, schematic): stress 1.866 V (1.8
 DP 31.8 mV above VDDD, lowest node 10.4 mV below VSS, kickback 2.5 mV (11.0 mV before),
 offset 0.075 mV, no decision errors.
 
+At slow_cold (VDDD = 1.75 V) the same bench gave a stress of 1.783 V, but a node still rose
+66.5 mV above VDDD and another fell 22.2 mV below VSS, with no decision errors and an offset of
+0.041 mV (comp bench, schematic). The bench does not name the node; the weaker reset switches
+at ss and -40 C hold DP and DN less well. This misses the project row of 40 mV and is open.
+
 Longer latch and reset devices
 ------------------------------
 
@@ -43,4 +48,5 @@ A revision with 3/0.5 cross-coupled devices, 1/0.5 reset switches and a PMOS equ
 DP and DN was meant to cut the reset switches' share of the offset. Its reset switches carry
 more channel charge when they turn off, and DP rose 243 mV above VDDD at tt (stress 1.900 V,
 comp bench, schematic). It was not taken. With the gain cells ahead of the detectors the
-comparator's offset counts for about 0.05 dB, so the chain offset bench judges it as it is.
+comparator's offset counts for about 0.05 dB, and the chain's offset under mismatch is judged
+by the offset bench with the comparator as it is.
