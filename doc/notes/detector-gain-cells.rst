@@ -31,7 +31,7 @@ Results
      - Run
    * - Slope at balance
      - 6.9 mV/dB
-     - 16.8 mV/dB
+     - 17.0 mV/dB
      - envdet bench, tt, schematic
    * - Input capacitance
      - 38.7 fF
@@ -39,11 +39,11 @@ Results
      - envdet bench, tt, schematic
    * - Settling to 0.1 dB after +2 dB / -2 dB
      - 120 / 122 ns
-     - 151 / 136 ns
+     - 155 / 137 ns
      - envdet bench, tt, schematic
    * - Ripple at the output
      - 0.009 mV
-     - 0.027 mV
+     - 0.028 mV
      - envdet bench, tt, schematic
    * - Chain offset under mismatch, 1 sigma
      - 0.16 dB (pair alone)
@@ -76,4 +76,7 @@ sample turned exactly once on each ramp. The bench resolves 0.06 dB a decision a
 crossings. The skew's smaller coupling capacitor adds no mismatch that the spread can show.
 
 The before figures in the table are from the first detector (envdet bench, tt, schematic), and
-the pair's 1.09 mV (1 sigma) over 6.9 mV/dB. The after figures are with the 0.34 dB skew.
+the pair's 1.09 mV (1 sigma) over 6.9 mV/dB. The after figures are with the 0.34 dB skew. At
+slow_cold and fast_hot the slope is 16.0 mV/dB, the ripple at most 0.042 mV and the settling at
+most 170 ns (envdet bench, schematic). Without mismatch the offset is -0.02 dB at tt and
+slow_cold and 0.075 dB at fast_hot (offset bench, schematic).
