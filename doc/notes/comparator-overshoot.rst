@@ -36,6 +36,8 @@ Results at ff, -40 C, VDDD = 1.85 V (comp bench, schematic): stress 1.866 V (1.8
 DP 31.8 mV above VDDD, lowest node 10.4 mV below VSS, kickback 2.5 mV (11.0 mV before),
 offset 0.075 mV, no decision errors.
 
+At tt the highest node was 27.3 mV above VDDD and the stress 1.814 V, and at fast_hot 16.7 mV
+and 1.861 V, with offsets of 0.055 and 0.041 mV (comp bench, schematic).
 At slow_cold (VDDD = 1.75 V) the same bench gave a stress of 1.783 V, but a node still rose
 66.5 mV above VDDD and another fell 22.2 mV below VSS, with no decision errors and an offset of
 0.041 mV (comp bench, schematic). The bench does not name the node; the weaker reset switches
