@@ -59,7 +59,9 @@ and only a flatter input match over temperature and process can narrow it.
      - 19.750 dB (trim 13)
      - 20.169 dB (trim 14)
 
-All from the cal bench on the schematic, reference phase 0 degrees.
+All from the cal bench on the schematic, reference phase 0 degrees. Five of the eight mismatch
+samples at tt were run with the 0.34 dB skew and ended at trim 8 or 9, from 19.916 to
+20.537 dB.
 
 Reference phase
 ---------------
