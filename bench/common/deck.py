@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SPICEINIT = """set num_threads=1
@@ -27,8 +28,13 @@ def environment():
 def run(name, body, title=None, timeout_steps=None):
     """Write NAME.sp in the run folder around the corner header and cells, run ngspice, return its log."""
     folder, header, netlist = environment()
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+    # Benches run decks from several threads into one folder, so the start-up file is replaced
+    # whole and never seen half written.
+    spiceinit = os.path.join(folder, ".spiceinit")
+    scratch = "%s.%d.%d" % (spiceinit, os.getpid(), threading.get_ident())
+    with open(scratch, "w") as handle:
         handle.write(SPICEINIT.format(root=ROOT))
+    os.replace(scratch, spiceinit)
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write((title or name) + "\n")
