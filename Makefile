@@ -11,7 +11,7 @@ IVERILOG := iverilog -g2012 -Wall
 RTL := rtl/bluvane_trim_pkg.sv rtl/bluvane_cal.sv
 THICK := g5v0|03v3|05v0|10v5|16v0|20v0
 
-.PHONY: all netlist rtl cosim thin layout test unit logic signoff cal pending plots crossings clean
+.PHONY: all netlist rtl cosim thin layout test unit logic signoff cal pending plots crossings crossings-blocks crossings-overload clean
 
 all: thin netlist rtl cosim layout
 
@@ -106,16 +106,23 @@ plots:
 	cd tools && python3 plots.py ../$(BUILD)/signoff/bluvane ../doc/plots
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
-# Run once outside CI; doc/crossings.rst records the results.
+# Run once outside CI with make -k, so that a missed row in one part leaves the other to run;
+# doc/crossings.rst records the results.
 CROSSINGS := signoff/crossings/bluvane_crossings.toml
 CROSSING_CORNERS := ss_hot,ss_cold_high_supply,ff_cold,ff_hot_low_supply,ss_low_rc,ff_high_rc
 CROSSING_BENCHES := trim s11 atten startup envdet comp lvlshift offset
+CROSSING_JOBS ?= 8
 
-crossings: all
+crossings: crossings-blocks crossings-overload
+
+crossings-blocks: all
 	mkdir -p $(BUILD)/crossings
-	signoff sim --out $(BUILD)/crossings/blocks $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
-	  | tee $(BUILD)/crossings/blocks.log
-	signoff sim --out $(BUILD)/crossings/overload $(CROSSINGS) overload --corner ss_cold_high_supply \
+	signoff sim -j $(CROSSING_JOBS) --out $(BUILD)/crossings/blocks $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 | tee $(BUILD)/crossings/blocks.log
+
+crossings-overload: all
+	mkdir -p $(BUILD)/crossings
+	signoff sim -j $(CROSSING_JOBS) --out $(BUILD)/crossings/overload $(CROSSINGS) overload --corner ss_cold_high_supply \
 	  | tee $(BUILD)/crossings/overload.log
 
 clean:

@@ -3,11 +3,12 @@ bluvane datasheet
 
 bluvane is the variable-gain RF input of a broadcast tuner: a differential two-stage LNA of
 stacked inverters on a 3.3 V rail with thin-oxide devices, a five-stage C-2C attenuator, and a
-calibration loop that trims the gain at 600 MHz to 20 dB. Every figure below comes from the
-schematic (no block is drawn yet), simulated by ``signoff run signoff/bluvane.toml`` on the
-project's machine with junction areas and estimated wire loads. The typical corner is tt,
-3.3 V, 27 C; slow_cold is ss, 3.15 V, -40 C, high resistors and capacitors; fast_hot is ff,
-3.45 V, 105 C, low resistors and capacitors. VDDD is 1.8, 1.75 and 1.85 V.
+calibration loop that trims the gain at 600 MHz to 20 dB. The attenuator is drawn, and every
+figure below simulates its capacitance extraction with the other blocks as schematics (junction
+areas and estimated wire loads), from ``signoff run signoff/bluvane.toml`` on the project's
+machine. The typical corner is tt, 3.3 V, 27 C; slow_cold is ss, 3.15 V, -40 C, high resistors
+and capacitors; fast_hot is ff, 3.45 V, 105 C, low resistors and capacitors. VDDD is 1.8, 1.75
+and 1.85 V.
 
 Operation
 ---------
@@ -16,9 +17,10 @@ The user sets MODE (1 for high gain), ATT[5:0] (one-hot tap, ATT0 for 0 dB) and 
 calibration with a 600 MHz pilot of about 20 mV peak across the pins and a reference tone of ten
 times that amplitude at REFP/REFN. While busy the logic forces high gain and tap 0, loads trim
 8, and searches the four trim bits MSB first, 11 clock cycles a bit. It finishes in 46 cycles of
-the 40 MHz clock. The search stops on the highest code whose gain is at or below 20.25 dB,
-because the output detector's divider is 0.25 dB weaker than the reference detector's, so the
-result lies within half a step (0.25 dB) of 20 dB.
+the 40 MHz clock. The search stops on the highest code whose output reads at or below the
+reference. The output detector's divider is 0.34 dB weaker than the reference detector's, which
+centres the result within half a step and takes out the mean of the input match error over the
+corners (doc/notes/calibration-reference.rst).
 
 Ports
 -----
@@ -40,7 +42,10 @@ Ports
      - reference tone for calibration, AC-coupled inside the reference detector
    * - SEG0 to SEG5
      - in
-     - trim segment bits from bluvane_cal (1 shorts a segment), VDDD logic
+     - high-gain string's segment bits from bluvane_cal (1 shorts a segment), VDDD logic
+   * - SEGL0 to SEGL5
+     - in
+     - low-gain string's segment bits from bluvane_cal, held at 0 in high-gain mode, VDDD logic
    * - MODE
      - in
      - 1 selects high gain, VDDD logic
@@ -54,12 +59,13 @@ Ports
      - supply
      - 3.15 to 3.45 V; 1.75 to 1.85 V; ground
 
-Trim table
-----------
+Trim tables
+-----------
 
-The trim code maps to six segment bits through the table in rtl/bluvane_trim_pkg.sv, picked
-from an AC sweep of all 64 segment words at typical. Codes 0 to 15 give segment words 62, 61,
-59, 57, 54, 51, 48, 44, 41, 36, 30, 25, 20, 13, 5 and 0.
+The trim code maps to the segment bits of both strings through two tables in
+rtl/bluvane_trim_pkg.sv. Codes 0 to 15 give high-gain words 62, 60, 58, 56, 54, 52, 49, 46,
+43, 40, 36, 29, 25, 19, 10 and 2, and low-gain words 59, 57, 55, 54, 52, 50, 48, 47, 45, 43, 40,
+38, 36, 33, 30 and 27 (doc/notes/trim-segments.rst).
 
 Performance
 -----------

@@ -164,14 +164,21 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
        never reached the calibration.
      - serious
      - REFP and REFN come from their own 600 MHz sources through 50 ohm a side, at ten times
-       the pilot's matched pin amplitude, with the phase a parameter. The output detector's
-       skew takes the match error's mean.
+       the pilot's matched pin amplitude, with the phase a parameter. The match error is not
+       one-sided as the plan assumed: the pins carry 0.484, 0.543 and 0.491 of the generator
+       voltage at tt, slow_cold and fast_hot. The output detector's skew is therefore 0.34 dB,
+       which takes out the mean of the three, and the calibrated gain at tt moved by under
+       0.001 dB between 0, 45 and 90 degrees of reference phase.
      - cal bench at every corner and under mismatch; reference phase at 0, 45 and 90 degrees
        (doc/notes/calibration-reference.rst).
    * - FC5
      - The untrimmed gain was read across the reset release.
      - moderate
-     - Trim 8 is held for a settled window before start.
+     - Start comes at 300 ns and the untrimmed gain is read from 180 to 295 ns, after the
+       30 ns bootstrapped gates have settled. The cal bench reads 0.14 dB (tt), 0.24 dB
+       (slow_cold) and 0.18 dB (fast_hot) below the AC gain at trim 8, because the output's DC
+       level in the transient sits 30 to 60 mV above its AC operating point; slow_cold misses
+       the 0.2 dB aimed at.
      - cal bench, gain_before_trim against the trim bench's gain at trim 8.
    * - FC6
      - The untrimmed gain spent the trim range on one side (17.9 dB at fast_hot, 20.1 dB at
@@ -237,6 +244,9 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
    * - FC16
      - At ff and -40 C the comparator's reset edge pushed a buffer output 53 mV below ground.
      - serious
-     - See doc/notes/comparator-overshoot.rst.
+     - The first buffer's outputs each carry a 2 x 2 um MIM, so the latch's reset edge no
+       longer steps them past the rails. At ff and -40 C the comparator's worst device is at
+       1.866 V and its lowest node 10.4 mV below VSS (comp bench). At slow_cold a node still
+       rises 66.5 mV above VDDD against the project row's 40 mV (*open*).
      - comp bench rows comp_stress, comp_above_vddd and comp_below_vss at every corner and at
-       the cold crossing.
+       the crossings.
