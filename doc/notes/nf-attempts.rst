@@ -18,10 +18,22 @@ Recorded attempts at fast_hot, nf bench on the schematic:
 6. As 5 at 1.25 times, with the first stage's feedback resistors raised from 12 to 24 kohm:
    5.52 dB. MN4 at 45 um on top of that: 5.93 dB.
 
-The design keeps attempt 6. With the final trim table the signoff run gives 5.508 dB at
-fast_hot, 4.96 dB at tt and 4.34 dB at slow_cold. The figure moves with the calibrated trim code, because LNA2's
-feedback string sets how much of LNA2's noise reaches the output, and a gain that lands one
-code higher or lower shifts the figure by about 0.1 dB. A lower noise figure at 105 C needs a
-first stage whose common-source devices carry more gm per unit of noise, for example a current
-that rises with temperature; that is left for the stage's next revision, and the row stays
-pending with its best figure.
+The design keeps attempt 6. With the first circuit's trim table the signoff run gave 5.508 dB
+at fast_hot, 4.96 dB at tt and 4.34 dB at slow_cold. The figure moves with the calibrated trim
+code, because LNA2's feedback string sets how much of LNA2's noise reaches the output, and a
+gain that lands one code higher or lower shifts the figure by about 0.1 dB.
+
+Second circuit
+--------------
+
+LNA2's inverters grew from 0.65 to 0.8 copies of the first stage's, for 2 dB more untrimmed gain,
+so the search now lands on a code with less LNA2 feedback at fast_hot, and LNA1's output clamps
+add a little capacitance at LNA2's input. The bench now judges the calibrated code and both its
+neighbours. At fast_hot it gives 5.430 dB at the calibrated code 12, 5.361 dB at code 13 and
+5.498 dB at code 11, so the row is met by 2 mdB (nf bench, fast_hot, schematic with the
+attenuator extracted). The breakdown at fast_hot (one-point ``.noise`` summary of the first
+circuit at code 13) still puts 61 % of the output noise in MN4 of the lower inverters, 19 % in
+MP1 of the upper ones, and under 5 % in any other device; the 8 kohm load gives 1.2 %. The
+lower half carries the NMOS as its common-source device and the PMOS as its common-gate one, so
+its signal gm is smaller and its noise larger than the upper half's. The 5.2 dB aimed at needs a
+first stage whose lower half is rebalanced, with LNA2's copies following it.
