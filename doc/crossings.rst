@@ -206,6 +206,10 @@ What the crossings show
   is a functional fault at that crossing and the first to mend.
 - The trim step error is over 0.1 dB at every crossing, as at the sign-off corners.
 
-Each of these stands in signoff/pending under a key of its own. The overload bench at
-ss_cold_high_supply (ss, -40 C, 3.45 V), which checks LNA1's output clamps where their onset is
-highest, was started with the blocks' runs; see the note on LNA1's output clamps for its figure.
+The overload bench at ss_cold_high_supply (ss, -40 C, 3.45 V), where LNA1's clamp onsets sit
+highest against the rail, gives 1.921 V on LNA1's MN4N (|Vds|, 170 MHz, trim 15): the lower
+clamps' PMOS followers leave OUTLN about 0.2 V above VMID there, against 1.78 V for the worst
+LNA1 device at fast_hot. LNA2's xflp.xs5 reaches 1.914 V at trim 0 and code 5 after 64
+periods (overload bench, ``make -k crossings``, schematic with the attenuator extracted).
+
+Each of these stands in signoff/pending under a key of its own.

@@ -54,3 +54,9 @@ from 5.508 to 5.522 dB at fast_hot (nf bench), and S11 moves by 0.27 dB at tt, 0
 slow_cold and 0.31 dB at fast_hot. That is more than the 0.1 dB aimed at, because no clamp wide
 enough to hold the outputs adds less capacitance. S11 keeps more than 3.6 dB of margin to the
 specification's -8 dB at every corner.
+
+At the crossing of ss devices, -40 C and 3.45 V the clamps hold less well: the worst LNA1 device
+is MN4N at 1.921 V (|Vds|, 170 MHz, trim 15, overload bench at ss_cold_high_supply), because the
+PMOS followers of the lower outputs let OUTLN rise about 0.2 V above VMID before they carry the
+current. A wider PMOS follower or a larger share of replica current for the lower clamps is the
+next step; it moves S11 again and has not been tried.
