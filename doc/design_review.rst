@@ -139,7 +139,8 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
      - LNA1's outputs are clamped on their VMID side by source followers from the rails, whose
        onsets copy a replica diode on VMID. The worst LNA1 device at 0 dBm falls to 1.78 V at
        fast_hot. S11 moves by 0.19 to 0.31 dB (more than the 0.1 dB aimed at, with over 3.6 dB
-       left to the limit) and NF by 0.014 dB at the calibrated code.
+       left to the limit) and NF by 0.014 dB at the calibrated code. At ss, -40 C and 3.45 V
+       the lower clamps hold less well and MN4N reaches 1.921 V (*open*).
      - overload bench, project row lna1_stress_0dbm at every corner; crossings table (ss,
        -40 C, 3.45 V); s11 and nf benches.
    * - FC2
