@@ -57,9 +57,12 @@ def main():
         words = trim_table()
         calibrated = trimsearch.calibrated_code(trim_gains(words, True))
         codes = trimsearch.judged_codes(calibrated)
-        with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        # The low-gain run feeds a stretch row only; it runs beside the high-gain ones so that
+        # it adds no time of its own.
+        with ThreadPoolExecutor(max_workers=len(codes) + 1) as pool:
             futures = {code: pool.submit(intercept, "iip3_code%d" % code, words[code], True, LEVELS_DBM)
                        for code in codes}
+            low_gain = pool.submit(intercept, "iip3_low", words[calibrated], False, LOW_GAIN_LEVELS_DBM)
             figures = {code: future.result() for code, future in futures.items()}
     except (DeckError, MeasureError, ValueError, OSError) as error:
         fail(str(error))
@@ -67,10 +70,10 @@ def main():
         print("trim code %d%s: IIP3 %.2f dBm" % (code, " (calibrated)" if code == calibrated else "", figures[code]),
               file=sys.stderr)
     print("iip3_dbm = %.3f" % min(figures.values()))
-    # The low-gain figure feeds a stretch row only: a measurement that fails its own checks
-    # leaves that row unmeasured, printed as such, and keeps the binding figure above.
+    # A low-gain measurement that fails its own checks leaves the stretch row unmeasured, printed
+    # as such, and keeps the binding figure above.
     try:
-        low = intercept("iip3_low", words[calibrated], False, LOW_GAIN_LEVELS_DBM)
+        low = low_gain.result()
     except MeasureError as error:
         print("iip3_low_gain_dbm not measured: %s" % error, file=sys.stderr)
         return
