@@ -18,7 +18,9 @@ AVAILABLE_DBM = 0.0
 SOURCE_OHMS = 75.0
 FREQUENCIES = (170e6, 600e6, 860e6)
 ATT_CODES = (0, 5)
-POINTS_PER_PERIOD = 100
+# 50 points a period on the step grid: a sine's peak is read within 0.2 % of its amplitude, and
+# the settling test compares periods sampled at the same phases
+POINTS_PER_PERIOD = 50
 
 # SETTLING
 # Bootstrapped gates and the bias nodes settle over tens of nanoseconds after the tone starts,
