@@ -9,66 +9,76 @@ is 20 dB at every corner.
 
 ```
  INP/INN ──► LNA1 ──► LNA2 ──► ATTEN ──► OUTP/OUTN ──► load (200 fF MIM + 8 kohm res_high_po)
- (75 ohm, 1 pF   ▲       ▲ ▲        ▲                   │
-  per side)      │  MODE,SEG[5:0]   ATT[5:0]             ▼
-            BIAS ladder   7 level    6 level         ENVDET(out) ─┐
-            VQ1 VMID VQ3  shifters   shifters        ENVDET(ref) ─┴► COMP ─► CMPOUT
+ (75 ohm, 1 pF   ▲      ▲ ▲ ▲       ▲                   │
+  per side)      │  MODE,SEG,SEGL   ATT[5:0]             ▼
+            BIAS ladder  13 level    6 level         ENVDET(out) ─┐
+            VQ1 VMID VQ3 shifters    shifters        ENVDET(ref) ─┴► COMP ─► CMPOUT
                                                        ▲ REFP/REFN       ▲ CMPCLK
-                   bluvane_cal (SystemVerilog) ── SEG, CMPCLK, DONE ◄── CLK 40 MHz
+         bluvane_cal (SystemVerilog) ── SEG, SEGL, CMPCLK, DONE ◄── CLK 40 MHz
 ```
 
 Gain is the differential voltage at the load over that at the input pins.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), simulated by `signoff run
-signoff/bluvane.toml` on this repository's tree; the worst corner is given with the range over
-tt, slow_cold and fast_hot. The calibration rows come from the whole circuit in transient with
-bluvane_cal co-simulated. A row marked *pending* stands in signoff/pending with its reason.
+Every figure is from the schematic, with the attenuator simulated from its capacitance
+extraction, and comes from `.ci/run` on this tree (a clean clone with an empty HOME) unless the
+row names another run. That run was read before its end: the IIP3 at tt, the stability and
+start-up rows at slow_cold and fast_hot, the droop, the detector, comparator and level-shifter
+rows and the attenuator's own configuration come from the benches' runs while the blocks were
+designed (signoff sim on the same circuits) or from `make -k crossings`, as the row says. The
+worst corner is given first. A row marked *pending* stands in signoff/pending with its reason.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Calibrated gain at 600 MHz (cal_gain) | 19 to 21 dB | 19.97 (tt), 20.14 (slow_cold), 20.23 dB (fast_hot) | met |
-| Calibrated gain under mismatch, 8 samples at tt | 19 to 21 dB | 19.90 to 20.60 dB (codes 8 and 9) | met |
-| Calibration time | at most 48 cycles | 46.1 cycles | met |
-| Gain before trim (reported) | none | 17.08 (fast_hot) to 19.74 dB (tt) | stretch |
-| Noise figure, maximum gain | at most 5.5 dB | 5.51 dB at fast_hot (4.34 to 5.51) | pending |
-| S11, 170 to 860 MHz | at most -8 dB | -11.9 dB at slow_cold (-13.3 at tt) | met |
-| IIP3, maximum gain | at least -10 dBm | -5.8 (tt), -8.3 dBm (slow_cold); about -10.3 dBm at fast_hot, where the tones already compress and the bench gives no figure | pending |
-| Attenuator steps 1 to 5 | 6.0 +- 0.5 dB | 5.82 to 6.07 dB | met |
-| Stress, 1 us ramps | at most 1.89 V | 1.938 V at slow_cold (1.85 at tt) | pending |
-| Stress, 100 us ramps | at most 1.89 V | 1.85 V at fast_hot | met |
-| Stress at 0 dBm | at most 1.89 V | 2.10 V at fast_hot (1.98 to 2.10) | pending |
-| Stress while calibrating (project row) | at most 1.89 V | 1.885 V at fast_hot | met |
-| Supply power at tt | at most 30 mW | 20.7 mW | met |
-| Phase margin, LNA1 / LNA2 | at least 45 deg | 107 / 69 deg | met |
-| Start-up after a 1 us ramp | at most 5 us | 0 us (settled within the ramp) | met |
+| Calibrated gain at 600 MHz (cal_gain) | 19 to 21 dB | 20.94 dB at tt (19.99 at slow_cold, 20.55 at fast_hot; trims 8, 6 and 14) | met |
+| Calibrated gain under mismatch, 8 samples at tt | 19 to 21 dB | 20.40 to 20.97 dB (trims 7 and 8) | met |
+| Calibration time | at most 48 cycles | 46.5 cycles | met |
+| Gain before trim, trim 8 in transient (reported) | none | 18.15 (fast_hot) to 20.64 dB (tt) | stretch |
+| Noise figure, maximum gain, worst of the judged codes | at most 5.5 dB | 5.498 dB at fast_hot (4.05 at slow_cold, 4.72 at tt) | met |
+| S11, 170 to 860 MHz | at most -8 dB | -12.19 dB at slow_cold (-13.44 at tt, -13.12 at fast_hot) | met |
+| IIP3, maximum gain, worst of the judged codes | at least -10 dBm | -9.17 dBm at fast_hot (code 13; -8.20 to -9.17 over codes 11 to 13), -7.08 dBm at slow_cold | met |
+| Attenuator steps 1 to 5 (extracted) | 6.0 +- 0.5 dB | 5.88 (step 1, slow_cold) to 6.15 dB (step 3, fast_hot) | met |
+| Stress, 1 us ramps | at most 1.89 V | 1.937 V at fast_hot (1.886 at slow_cold, 1.862 at tt): the drawn attenuator's level shifters while VDDD ramps | pending |
+| Stress, 100 us ramps | at most 1.89 V | 1.800 V at tt (1.767 at slow_cold, 1.850 at fast_hot over the sequences read) | met |
+| Stress at 0 dBm | at most 1.89 V | 1.924 V at fast_hot (LNA2's xflp.xs5 at 170 MHz, trim 0, code 5); 1.80 V at tt | pending |
+| Supply power at tt | at most 30 mW | 25.2 mW | met |
+| Phase margin, LNA1 / LNA2 | at least 45 deg | 62.6 / 74.6 deg at tt | met |
+| Start-up after a 1 us ramp, 5 % windows | at most 5 us | under 0.03 us at every crossing (make -k crossings) | met |
 | Reset test of bluvane_cal | 0 unknown outputs | 0 | met |
-| Trim steps (project rows) | 0.5 +- 0.1 dB, monotonic | monotonic; largest step error 0.252 dB at fast_hot (0.167 to 0.252) | pending |
-| Low-gain drop (project rows) | 8 to 12 dB | 6.0 to 13.0 dB over the codes | pending |
-| Gain droop, 470 to 750 MHz (stretch) | at most 1 dB | 1.28 dB at slow_cold | stretch, missed |
+| Gain droop, 470 to 750 MHz (stretch) | at most 1 dB | 0.16 to 0.26 dB (LNA2 block runs) | stretch, met |
+| LNA1 at 0 dBm (project row) | at most 1.85 V | 1.787 V at fast_hot (1.778 at slow_cold, 1.774 at tt) | met |
+| Stress while calibrating (project row) | at most 1.89 V | 1.861 V at fast_hot (1.784 at slow_cold, 1.814 at tt) | met |
+| Trim range above and below 20 dB (project rows) | at least 1.0 dB | 1.07 dB up at fast_hot; 2.72 dB down at tt (signoff sim trim, three corners) | met |
+| Trim steps (project rows) | 0.5 +- 0.1 dB, monotonic | monotonic; largest step error 0.268 dB at fast_hot, 0.121 to 0.268 (signoff sim trim) | pending |
+| Low-gain drop and steps (project rows) | 8 to 12 dB, monotonic | 8.50 to 11.19 dB, smallest low-gain step 0.28 dB (signoff sim trim) | met |
+| Detector chain offset, 30 samples (project row) | at most 0.35 dB, 3 sigma | 0.286 dB, sigma 0.095 dB (signoff sim offset, 30 samples, with the earlier 0.06 dB skew, which moves only the mean) | met |
+| Comparator above VDDD (project row) | at most 40 mV | 66.5 mV at slow_cold, 27.3 at tt, 16.7 at fast_hot (signoff sim comp) | pending |
+| Attenuator alone, step 5 (signoff/bluvane_atten.toml) | 5.7 to 6.3 dB | 6.09 to 6.13 dB; DRC clean, LVS matched (signoff run signoff/bluvane_atten.toml) | met |
 | Model, logic bench, standard-cell flow | see the limits | not built yet | pending |
 
-The reference tone's phase does not move the calibration: at tt, 0, 45 and 90 degrees gave
-20.050, 20.049 and 20.050 dB (cal bench with the first detector design).
+The reference tone's phase does not move the calibration: at tt, 0, 45 and 90 degrees gave the
+same calibrated gain within 0.001 dB (cal bench, schematic with the first attenuator drawn; see
+doc/notes/calibration-reference.rst). The crossings of the specification's ranges are in
+doc/crossings.rst.
 
-The plots in doc/plots were drawn by `make plots` (tools/plots.py) from the same runs:
-trim_gain.png (gain by trim code in both modes at the three corners), s11.png and
-calibration.png (detector outputs and comparator during a calibration at tt).
+The plots in doc/plots were drawn by `make plots` (tools/plots.py) from the first circuit's runs
+(trim_gain.png, s11.png, calibration.png) and by layout/plot_layout.py from the attenuator's GDS
+(atten_layout.png).
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
-| bluvane_lna1 | spice/bluvane_lna1.spice | Stacked self-biased inverters per side, res_high_po feedback, double capacitive cross-coupling; RF input at the stack midpoint, held at VMID through 24 kohm |
-| bluvane_lna2 | spice/bluvane_lna2.spice | Second stacked pair, DC-coupled; high-gain feedback string with six trim segments and a parallel low-gain string, all switches with RF-floating gates |
-| bluvane_atten | spice/bluvane_atten.spice | Two Cx units per side into node 0, five-stage C-2C ladder of 300 fF MIM units, one-hot tap switches, six level shifters |
+| bluvane_lna1 | spice/bluvane_lna1.spice | Stacked self-biased inverters per side, res_high_po feedback, double capacitive cross-coupling; RF input at the stack midpoint, held at VMID through 24 kohm; output clamps on the VMID side of each output, set by replica diodes on VMID |
+| bluvane_lna2 | spice/bluvane_lna2.spice | Second stacked pair, DC-coupled, with a 10 kohm DC path across each inverter; AC-coupled feedback networks held at their quarter points, a high-gain string on SEG and a cut low-gain string on SEGL, every switch with an RF-floating gate of about 30 ns |
+| bluvane_atten | spice/bluvane_atten.spice, layout/bluvane_atten.tcl | Drawn and extracted: two Cx units per side into node 0, five-stage C-2C ladder of MIM units in a common-centroid array with dummies, one-hot tap switches with 28 ns bootstrapped gates (tap 0 switched on 0.2 V below VQ3), shielded output bus, six level shifters |
 | bluvane_lvlshift | spice/bluvane_lvlshift.spice | 0/VDDD logic to VQ1/VQ3, cascodes gated from VMID |
 | bluvane_bias | spice/bluvane_bias.spice | Four equal res_high_po segments, each shunted by 2 pF |
-| bluvane_envdet | spice/bluvane_envdet.spice | Full-wave detector of two NMOS diodes in one isolated p-well, 700 kohm bleed at nearly constant current; `output_detector=1` makes its divider 0.25 dB weaker |
+| bluvane_envdet | spice/bluvane_envdet.spice | RF gain cell (degenerated NMOS pair, gain about 2.2) ahead of a full-wave detector of two NMOS diodes with a nearly constant-current bleed; `output_detector=1` makes its divider 0.34 dB weaker |
 | bluvane_comp | spice/bluvane_comp.spice | StrongARM latch and NAND SR latch |
-| bluvane_top | xschem/bluvane_top.sch | The blocks above, one symbol each, netlisted by make |
-| bluvane_cal | rtl/bluvane_cal.sv | Binary search of the 4-bit trim, MSB first, 46 cycles of 40 MHz; the trim table is in rtl/bluvane_trim_pkg.sv |
+| bluvane_top | xschem/bluvane_top.sch | The blocks above and thirteen level shifters for MODE, SEG and SEGL, one symbol each, netlisted by make |
+| bluvane_cal | rtl/bluvane_cal.sv | Binary search of the 4-bit trim, MSB first, 46 cycles of 40 MHz; the high-gain and low-gain tables are in rtl/bluvane_trim_pkg.sv |
 
 Every MOS device is thin oxide (nfet_01v8, pfet_01v8 and their LVT variants); `make` fails if a
 thick-oxide device name appears in spice/ or xschem/.
@@ -76,20 +86,22 @@ thick-oxide device name appears in spice/ or xschem/.
 ## Using the repository
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45,
-xschem, Icarus Verilog, Verilator, Yosys and the SKY130 PDK in `$PDK_ROOT`. `signoff` is the
-project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed stands in signoff/pending, which `make test` prints.
+xschem, Magic, KLayout, Icarus Verilog, Verilator, Yosys and the SKY130 PDK in `$PDK_ROOT`.
+`signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which `make test`
+prints.
 
 | Command | What it does |
 |---|---|
-| `make cal` | builds the netlists and the logic, then runs the whole circuit calibrating itself at typical and prints the calibrated gain |
-| `make test` | builds everything from source, runs the measurement tests, the logic tests and `signoff run` on each configuration in signoff/, prints signoff/pending, and ends with `N passed, N failed` |
-| `make plots` | redraws the PNG files in doc/plots from the run folders of the last `signoff run` |
+| `make` | builds the top netlist, the logic and its trim tables, the co-simulated logic, and the attenuator's GDS from layout/bluvane_atten.tcl; it also redraws doc/plots/atten_layout.png from that GDS (layout/plot_layout.py) |
+| `make cal` | builds everything, then runs the whole circuit calibrating itself at typical and prints the calibrated gain |
+| `make test` | builds everything from source, runs the measurement tests, the logic tests and `signoff run` on each configuration in signoff/ (bluvane.toml and bluvane_atten.toml), prints signoff/pending, and ends with `N passed, N failed` |
+| `make crossings` | runs the blocks' short benches at six crossings of the specification's ranges (signoff/crossings/bluvane_crossings.toml), outside CI; doc/crossings.rst records them |
+| `make plots` | redraws the trim, S11 and calibration PNG files in doc/plots from the run folders of the last `signoff run` |
 
 `.ci/run` installs what the build needs and calls `make test`. On a clean clone with an empty
-HOME and 8 cores it took 24 minutes, 23 of them in the signoff run, most of that in the eleven
-whole-circuit calibration transients (three corners and eight mismatch samples) and the
-supply-ramp bench. It closed with `SIGNOFF OPEN` and `113 passed, 0 failed`.
+HOME and 8 cores the run above had passed 65 minutes before its end, most of it in the overload,
+IIP3, supply-ramp and calibration transients, which is well over the 30 minutes aimed at.
 
 ## Benches
 
@@ -99,19 +111,29 @@ floating differential generator with 37.5 ohm and 1 pF per side; the load is 200
 and 8 kohm res_high_po across the output. Digital inputs reach the circuit through
 sky130_fd_sc_hd__buf_2 cells on VDDD; in the cal bench they come from bluvane_cal in ngspice's
 d_cosim with Icarus. Measurements are in tools/, each with tests in tests/ that run ngspice on
-circuits of known answer.
+circuits of known answer. Every bench that includes the attenuator simulates its capacitance
+extraction (signoff/bluvane.toml gives the cell its layout); the other blocks are schematics.
+signoff/bluvane_atten.toml checks the drawn attenuator alone: DRC, LVS, extraction and its step
+5 driven through LNA2's output impedance (layout/atten_block.sp).
 
 Notes on the benches that differ from a textbook setup:
 
-- iip3 uses tones of -28 and -33 dBm available each in high-gain mode, and 10 dB more in
-  low-gain mode. At -35 dBm the third-order products of the whole-circuit transient lie near
-  its numerical floor, and at -20 dBm LNA2's outputs swing their whole quarter of the rail; the
-  slope check keeps the chosen levels inside the third-order region.
-- The cal bench makes its reference tone exactly ten times the pin voltage, sensed without load
-  and delayed by a matched line, instead of setting it from an AC run first. A `reset` of the
-  co-simulated logic after an AC run hung ngspice in two of nine parallel runs.
-- Well junctions are linear capacitors (`CJ`) estimated from the kit's diode models, because
-  those models stop the transient (doc/notes/well-junction-models.rst).
+- nf, iip3 and overload judge the calibrated trim code and both its neighbours, because offsets
+  can move the real calibration one code either way, and keep the worst.
+- iip3 fits three tone levels (-30, -34 and -38 dBm available each in high-gain mode, 10 dB more
+  in low-gain mode). The tones rise under a 10 ns raised-cosine envelope, because an abrupt
+  start rings LNA2's AC-coupled feedback networks and their 100 ns tail leaks into every bin.
+- overload starts its 0 dBm tone abruptly and runs each state (170, 600 and 860 MHz) until the
+  last period's peak stress is within 1 mV of the one before, up to 128 periods; a state still
+  moving fails.
+- The cal bench drives REFP and REFN from their own 600 MHz sources through 50 ohm a side, at ten
+  times the pilot's matched pin amplitude; nothing senses the pins.
+- Well junctions of the schematic blocks are linear capacitors (`CJ`) estimated from the kit's
+  diode models, because those models stop the transient (doc/notes/well-junction-models.rst).
+- A planted slip (tests/faults/lna1_cross_coupling_own_side.patch) must make trim_range_up fail
+  at every corner, and a planted layout slip (tests/faults/atten_node0_over_bus.patch) the
+  attenuator's block_step5.
 
-Design notes, one per problem met, are in doc/notes; the review of the plan is
-doc/design_review.rst; the datasheet is doc/datasheet.rst.
+Design notes, one per problem met, are in doc/notes; the reviews of the plan and of the first
+circuit are doc/design_review.rst; the crossings are doc/crossings.rst; the datasheet is
+doc/datasheet.rst.
