@@ -70,8 +70,9 @@ rtl/bluvane_trim_pkg.sv. Codes 0 to 15 give high-gain words 62, 60, 58, 56, 54, 
 Performance
 -----------
 
-Schematic, ``signoff run signoff/bluvane.toml``; worst corner first, range over the three
-corners after it. Rows still open stand in signoff/pending.
+Figures from ``.ci/run`` on this tree (schematic, attenuator extracted), read before the run's
+end, except where a row names another run; worst corner first. Rows still open stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -81,46 +82,45 @@ corners after it. Rows still open stand in signoff/pending.
      - Result
    * - Calibrated gain at 600 MHz, attenuator code 0
      - 20 +- 1 dB
-     - 20.23 dB at fast_hot (19.97 to 20.23)
-   * - Gain before calibration, trim 8
+     - 20.94 dB at tt (19.99 at slow_cold, 20.55 at fast_hot); 20.40 to 20.97 dB over 8
+       mismatch samples at tt
+   * - Gain before calibration, trim 8, in the cal transient
      - reported
-     - 17.08 dB at fast_hot (17.08 to 19.74)
+     - 18.15 dB at fast_hot (18.15 to 20.64)
    * - Calibration time
      - at most 48 cycles of 40 MHz
-     - 46.1 cycles
+     - 46.5 cycles
    * - Noise figure, 600 MHz, maximum gain
      - at most 5.5 dB
-     - 5.51 dB at fast_hot (4.34 to 5.51), open
+     - 5.498 dB at fast_hot (4.05 to 5.50)
    * - S11, 170 to 860 MHz
      - at most -8 dB
-     - -11.9 dB at slow_cold (-13.3 to -11.9)
+     - -12.19 dB at slow_cold (-13.44 to -12.19)
    * - IIP3, 400 and 500 MHz tones, maximum gain
      - at least -10 dBm
-     - -5.8 dBm at tt, -8.3 dBm at slow_cold, about -10.3 dBm at fast_hot, open
-   * - Attenuator steps, codes 0 to 5
+     - -9.17 dBm at fast_hot, -7.08 dBm at slow_cold
+   * - Attenuator steps, codes 0 to 5, extracted
      - 6.0 +- 0.5 dB
-     - 5.82 to 6.07 dB; code-0 transfer about -6.3 to -6.5 dB
+     - 5.88 to 6.15 dB; code-0 transfer -8.05 to -8.16 dB
    * - Supply power at tt
      - at most 30 mW
-     - 20.7 mW
+     - 25.2 mW
    * - Phase margin, LNA1 and LNA2 loops
      - (project) at least 45 deg
-     - 107 and 69 deg
-   * - Start-up after a 1 us ramp
-     - (project) at most 5 us
-     - settled by the end of the ramp
+     - 62.6 and 74.6 deg at tt
    * - Gain droop, 470 to 750 MHz
      - stretch, at most 1 dB
-     - 1.28 dB at slow_cold (1.02 to 1.28)
+     - 0.16 to 0.26 dB (LNA2 block runs)
 
 Device stress
 -------------
 
 Largest |Vgs|, |Vds| or |Vgd| of any MOS device of the IP (the bench's own kit buffers are set
 aside) from tools/stress.py; the limit is 1.89 V. The ramp bench runs VDD 0 to 3.45 V and back
-with VDDD on and off, and VDDD up and down with VDD at 3.45 V, at attenuator codes 5 and 0. The
-overload bench applies 0 dBm at 170 and 600 MHz at the calibrated code, in low-gain mode, at
-trim 0 and 15, each at attenuator codes 0 and 5.
+with VDDD on and off, and VDDD up and down with VDD at 3.45 V, in high-gain mode at trims 0, 8
+and 15 and in low-gain mode. The overload bench applies 0 dBm at 170, 600 and 860 MHz at the
+calibrated code and both neighbours, in low-gain mode and at trims 0 and 15, each at attenuator
+codes 0 and 5, until every period's peak has settled.
 
 .. list-table::
    :header-rows: 1
@@ -131,26 +131,30 @@ trim 0 and 15, each at attenuator codes 0 and 5.
      - fast_hot
      - Worst device
    * - 1 us supply ramps
-     - 1.848 V
-     - 1.938 V
-     - 1.863 V
-     - LNA2 low-gain-string switch (xflp.xsl0), |Vgd|, VDD falling
+     - 1.862 V
+     - 1.886 V
+     - 1.937 V
+     - the drawn attenuator's level shifters, VDDD ramping with VDD on
    * - 100 us supply ramps
      - 1.800 V
-     - 1.792 V
-     - 1.850 V
-     - comparator, |Vgs|, VDDD ramp
+     - 1.767 V
+     - 1.850 V (sequences read)
+     - level shifters at VDDD
    * - 0 dBm input
-     - 2.065 V
-     - 1.975 V
-     - 2.097 V
-     - LNA2 low-gain-string switches at 170 MHz, |Vgs|; attenuator tap 0, |Vgd| 2.04 V
+     - 1.80 V
+     - 1.778 V (170 MHz states)
+     - 1.924 V
+     - LNA2's segment switch xflp.xs5, 170 MHz, trim 0, attenuator code 5
+   * - 0 dBm input, LNA1 alone
+     - 1.774 V
+     - 1.778 V
+     - 1.787 V
+     - MN4N and MP1P, held by the output clamps
    * - Calibration running (detectors, comparator)
-     - 1.847 V
-     - 1.840 V
-     - 1.885 V
-     - comparator, |Vds|
+     - 1.814 V
+     - 1.784 V
+     - 1.861 V
+     - comparator
 
-The 0 dBm and 1 us ramp rows exceed the limit and are open. In both, the RF-floating gates of
-LNA2's switches follow the channel's RF but not a shift of its DC level, which a clipped output
-or a falling supply moves.
+The 1 us ramp and 0 dBm rows exceed the limit at fast_hot and are open, as is LNA1 at ss,
+-40 C and 3.45 V (1.921 V, doc/crossings.rst).
