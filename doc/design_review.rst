@@ -185,8 +185,10 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
      - The untrimmed gain spent the trim range on one side (17.9 dB at fast_hot, 20.1 dB at
        tt).
      - serious
-     - LNA2's feedback strings are rescaled so that the gain at trim 8 lies inside 17.75 to
-       23.25 dB; project rows trim_range_up and trim_range_down at 1.0 dB.
+     - LNA2's inverters are 0.8 copies of the first stage's instead of 0.65, so the gain at
+       trim 8 lies inside 17.75 to 23.25 dB at every corner (18.44 dB at fast_hot, 20.98 dB at
+       tt, trim bench); project rows trim_range_up and trim_range_down at 1.0 dB. At ff, 105 C
+       and 3.15 V the range up is 0.60 dB (*open*, doc/crossings.rst).
      - trim bench at every corner and at the crossings.
    * - FC7
      - The detector difference moved 6.5 mV per dB, so the diode pair's offset alone was
@@ -209,7 +211,9 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
    * - FC10
      - nf, iip3 and overload judged one calibrated code taken from an AC copy of the search.
      - moderate
-     - Each judges the calibrated code and both neighbours and keeps the worst.
+     - Each judges the calibrated code and both neighbours and keeps the worst. The AC copy
+       of the search still lands two codes below the whole-circuit calibration at tt and
+       fast_hot (*open*, maximum_gain_code in signoff/pending).
      - nf, iip3 and overload benches; tests of the neighbour rule.
    * - FC11
      - The overload peak was still rising after 12 periods, and 860 MHz was not run.
