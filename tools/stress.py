@@ -70,8 +70,11 @@ def read_listing(path):
     return transistors
 
 
-def _node_reader(plot, run_label):
-    """Node voltages of one plot by name, read once each; a node missing from the plot fails."""
+def _magnitudes(transistors, plot, run_label):
+    """(transistor, pair, |voltage| over the plot) for every terminal pair of every transistor.
+
+    Node voltages are read once each; a node missing from the plot fails.
+    """
     nodes = {}
 
     def voltage(name, transistor):
@@ -81,25 +84,23 @@ def _node_reader(plot, run_label):
             nodes[name] = plot.node(name)
         return nodes[name]
 
-    return voltage
+    for transistor in transistors:
+        drain = voltage(transistor.drain, transistor)
+        gate = voltage(transistor.gate, transistor)
+        source = voltage(transistor.source, transistor)
+        for pair, difference in zip(PAIRS, (gate - source, drain - source, gate - drain)):
+            yield transistor, pair, np.abs(difference)
 
 
 def worst_in_plot(transistors, plot, run_label):
     """The largest |Vgs|, |Vds| or |Vgd| of any transistor at any point of one plot."""
     if plot.is_complex:
         raise StressError(f"{run_label}: plot '{plot.name}' is an AC run, not a transient or operating point")
-    voltage = _node_reader(plot, run_label)
-
     best = None
-    for transistor in transistors:
-        drain = voltage(transistor.drain, transistor)
-        gate = voltage(transistor.gate, transistor)
-        source = voltage(transistor.source, transistor)
-        for pair, difference in zip(PAIRS, (gate - source, drain - source, gate - drain)):
-            magnitude = np.abs(difference)
-            index = int(np.argmax(magnitude))
-            if best is None or magnitude[index] > best[0]:
-                best = (float(magnitude[index]), transistor.device, pair, index)
+    for transistor, pair, magnitude in _magnitudes(transistors, plot, run_label):
+        index = int(np.argmax(magnitude))
+        if best is None or magnitude[index] > best[0]:
+            best = (float(magnitude[index]), transistor.device, pair, index)
     value, device, pair, index = best
     timed = plot.names[0].lower() == "time"
     return Record(value, device, pair, float(plot.scale[index]) if timed else None, run_label)
@@ -111,16 +112,9 @@ def envelope(transistors, plot, run_label):
         raise StressError(f"{run_label}: plot '{plot.name}' is not a transient")
     if not transistors:
         raise StressError(f"{run_label}: no transistor to scan")
-    voltage = _node_reader(plot, run_label)
-
     largest = None
-    for transistor in transistors:
-        drain = voltage(transistor.drain, transistor)
-        gate = voltage(transistor.gate, transistor)
-        source = voltage(transistor.source, transistor)
-        for difference in (gate - source, drain - source, gate - drain):
-            magnitude = np.abs(difference)
-            largest = magnitude if largest is None else np.maximum(largest, magnitude)
+    for _, _, magnitude in _magnitudes(transistors, plot, run_label):
+        largest = magnitude if largest is None else np.maximum(largest, magnitude)
     return np.asarray(plot.scale, dtype=float), largest
 
 
