@@ -107,7 +107,7 @@ signoff/pending.
      - 25.2 mW
    * - Phase margin, LNA1 and LNA2 loops
      - (project) at least 45 deg
-     - 62.6 and 74.6 deg at tt
+     - 62.3 and 67.1 deg at slow_cold (62.6 and 74.6 at tt)
    * - Gain droop, 470 to 750 MHz
      - stretch, at most 1 dB
      - 0.16 to 0.26 dB (LNA2 block runs)
@@ -138,7 +138,7 @@ codes 0 and 5, until every period's peak has settled.
    * - 100 us supply ramps
      - 1.800 V
      - 1.767 V
-     - 1.850 V (sequences read)
+     - 1.850 V
      - level shifters at VDDD
    * - 0 dBm input
      - 1.80 V

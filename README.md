@@ -40,10 +40,10 @@ worst corner is given first. A row marked *pending* stands in signoff/pending wi
 | IIP3, maximum gain, worst of the judged codes | at least -10 dBm | -9.17 dBm at fast_hot (code 13; -8.20 to -9.17 over codes 11 to 13), -7.08 dBm at slow_cold | met |
 | Attenuator steps 1 to 5 (extracted) | 6.0 +- 0.5 dB | 5.88 (step 1, slow_cold) to 6.15 dB (step 3, fast_hot) | met |
 | Stress, 1 us ramps | at most 1.89 V | 1.937 V at fast_hot (1.886 at slow_cold, 1.862 at tt): the drawn attenuator's level shifters while VDDD ramps | pending |
-| Stress, 100 us ramps | at most 1.89 V | 1.800 V at tt (1.767 at slow_cold, 1.850 at fast_hot over the sequences read) | met |
+| Stress, 100 us ramps | at most 1.89 V | 1.850 V at fast_hot (1.800 at tt, 1.767 at slow_cold) | met |
 | Stress at 0 dBm | at most 1.89 V | 1.924 V at fast_hot (LNA2's xflp.xs5 at 170 MHz, trim 0, code 5); 1.80 V at tt | pending |
 | Supply power at tt | at most 30 mW | 25.2 mW | met |
-| Phase margin, LNA1 / LNA2 | at least 45 deg | 62.6 / 74.6 deg at tt | met |
+| Phase margin, LNA1 / LNA2 | at least 45 deg | 62.3 / 67.1 deg at slow_cold (62.6 / 74.6 at tt, 71.6 / 91.0 at fast_hot) | met |
 | Start-up after a 1 us ramp, 5 % windows | at most 5 us | under 0.03 us at every crossing (make -k crossings) | met |
 | Reset test of bluvane_cal | 0 unknown outputs | 0 | met |
 | Gain droop, 470 to 750 MHz (stretch) | at most 1 dB | 0.16 to 0.26 dB (LNA2 block runs) | stretch, met |
