@@ -110,7 +110,7 @@ signoff/pending.
      - 62.3 and 67.1 deg at slow_cold (62.6 and 74.6 at tt)
    * - Gain droop, 470 to 750 MHz
      - stretch, at most 1 dB
-     - 0.16 to 0.26 dB (LNA2 block runs)
+     - 0.39 dB at fast_hot (0.30 to 0.39)
 
 Device stress
 -------------

@@ -44,14 +44,14 @@ worst corner is given first. A row marked *pending* stands in signoff/pending wi
 | Stress at 0 dBm | at most 1.89 V | 1.924 V at fast_hot (LNA2's xflp.xs5 at 170 MHz, trim 0, code 5); 1.80 V at tt | pending |
 | Supply power at tt | at most 30 mW | 25.2 mW | met |
 | Phase margin, LNA1 / LNA2 | at least 45 deg | 62.3 / 67.1 deg at slow_cold (62.6 / 74.6 at tt, 71.6 / 91.0 at fast_hot) | met |
-| Start-up after a 1 us ramp, 5 % windows | at most 5 us | under 0.03 us at every crossing (make -k crossings) | met |
+| Start-up after a 1 us ramp, 5 % windows | at most 5 us | 0.022 us at slow_cold (0.007 to 0.022), under 0.03 us at every crossing | met |
 | Reset test of bluvane_cal | 0 unknown outputs | 0 | met |
-| Gain droop, 470 to 750 MHz (stretch) | at most 1 dB | 0.16 to 0.26 dB (LNA2 block runs) | stretch, met |
+| Gain droop, 470 to 750 MHz (stretch) | at most 1 dB | 0.39 dB at fast_hot (0.30 to 0.39) | stretch, met |
 | LNA1 at 0 dBm (project row) | at most 1.85 V | 1.787 V at fast_hot (1.778 at slow_cold, 1.774 at tt) | met |
 | Stress while calibrating (project row) | at most 1.89 V | 1.861 V at fast_hot (1.784 at slow_cold, 1.814 at tt) | met |
-| Trim range above and below 20 dB (project rows) | at least 1.0 dB | 1.07 dB up at fast_hot; 2.72 dB down at tt (signoff sim trim, three corners) | met |
-| Trim steps (project rows) | 0.5 +- 0.1 dB, monotonic | monotonic; largest step error 0.268 dB at fast_hot, 0.121 to 0.268 (signoff sim trim) | pending |
-| Low-gain drop and steps (project rows) | 8 to 12 dB, monotonic | 8.50 to 11.19 dB, smallest low-gain step 0.28 dB (signoff sim trim) | met |
+| Trim range above and below 20 dB (project rows) | at least 1.0 dB | 1.07 dB up at fast_hot; 2.72 dB down at tt | met |
+| Trim steps (project rows) | 0.5 +- 0.1 dB, monotonic | monotonic; largest step error 0.268 dB at fast_hot (0.121 to 0.268) | pending |
+| Low-gain drop and steps (project rows) | 8 to 12 dB, monotonic | 8.50 to 11.19 dB, smallest low-gain step 0.28 dB | met |
 | Detector chain offset, 30 samples (project row) | at most 0.35 dB, 3 sigma | 0.286 dB, sigma 0.095 dB (signoff sim offset, 30 samples, with the earlier 0.06 dB skew, which moves only the mean) | met |
 | Comparator above VDDD (project row) | at most 40 mV | 66.5 mV at slow_cold, 27.3 at tt, 16.7 at fast_hot (signoff sim comp) | pending |
 | Attenuator alone, step 5 (signoff/bluvane_atten.toml) | 5.7 to 6.3 dB | 6.09 to 6.13 dB; DRC clean, LVS matched (signoff run signoff/bluvane_atten.toml) | met |
