@@ -22,12 +22,11 @@ Gain is the differential voltage at the load over that at the input pins.
 ## Results
 
 Every figure is from the schematic, with the attenuator simulated from its capacitance
-extraction, and comes from `.ci/run` on this tree (a clean clone with an empty HOME) unless the
-row names another run. That run was read before its end: the IIP3 at tt, the stability and
-start-up rows at slow_cold and fast_hot, the droop, the detector, comparator and level-shifter
-rows and the attenuator's own configuration come from the benches' runs while the blocks were
-designed (signoff sim on the same circuits) or from `make -k crossings`, as the row says. The
-worst corner is given first. A row marked *pending* stands in signoff/pending with its reason.
+extraction, and comes from `.ci/run` on this tree (a clean clone with an empty HOME), read before
+that run ended, unless the row names another run. The detector-chain offset, the comparator row
+and the attenuator's own configuration come from their benches' runs while the blocks were
+designed (signoff sim and signoff run on the same circuits). The worst corner is given first. A
+row marked *pending* stands in signoff/pending with its reason.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
