@@ -40,13 +40,13 @@ row marked *pending* stands in signoff/pending with its reason.
 | Attenuator steps 1 to 5 (extracted) | 6.0 +- 0.5 dB | 5.88 (step 1, slow_cold) to 6.15 dB (step 3, fast_hot) | met |
 | Stress, 1 us ramps | at most 1.89 V | 1.937 V at fast_hot (1.886 at slow_cold, 1.862 at tt): the drawn attenuator's level shifters while VDDD ramps | pending |
 | Stress, 100 us ramps | at most 1.89 V | 1.850 V at fast_hot (1.800 at tt, 1.767 at slow_cold) | met |
-| Stress at 0 dBm | at most 1.89 V | 1.924 V at fast_hot (LNA2's xflp.xs5 at 170 MHz, trim 0, code 5); 1.80 V at tt | pending |
+| Stress at 0 dBm | at most 1.89 V | 1.924 V at fast_hot (LNA2's xflp.xs5 at 170 MHz, trim 0, code 5); 1.80 V at tt; not measured at slow_cold, where one state's operating point fails | pending |
 | Supply power at tt | at most 30 mW | 25.2 mW | met |
 | Phase margin, LNA1 / LNA2 | at least 45 deg | 62.3 / 67.1 deg at slow_cold (62.6 / 74.6 at tt, 71.6 / 91.0 at fast_hot) | met |
 | Start-up after a 1 us ramp, 5 % windows | at most 5 us | 0.022 us at slow_cold (0.007 to 0.022), under 0.03 us at every crossing | met |
 | Reset test of bluvane_cal | 0 unknown outputs | 0 | met |
 | Gain droop, 470 to 750 MHz (stretch) | at most 1 dB | 0.39 dB at fast_hot (0.30 to 0.39) | stretch, met |
-| LNA1 at 0 dBm (project row) | at most 1.85 V | 1.787 V at fast_hot (1.778 at slow_cold, 1.774 at tt) | met |
+| LNA1 at 0 dBm (project row) | at most 1.85 V | 1.787 V at fast_hot (1.774 at tt); at slow_cold 1.778 V over the states read before the failed operating point | pending |
 | Stress while calibrating (project row) | at most 1.89 V | 1.861 V at fast_hot (1.784 at slow_cold, 1.814 at tt) | met |
 | Trim range above and below 20 dB (project rows) | at least 1.0 dB | 1.07 dB up at fast_hot; 2.72 dB down at tt | met |
 | Trim steps (project rows) | 0.5 +- 0.1 dB, monotonic | monotonic; largest step error 0.268 dB at fast_hot (0.121 to 0.268) | pending |
