@@ -142,7 +142,7 @@ codes 0 and 5, until every period's peak has settled.
      - level shifters at VDDD
    * - 0 dBm input
      - 1.80 V
-     - 1.778 V (170 MHz states)
+     - 1.778 V (states before a failed operating point)
      - 1.924 V
      - LNA2's segment switch xflp.xs5, 170 MHz, trim 0, attenuator code 5
    * - 0 dBm input, LNA1 alone
