@@ -98,7 +98,7 @@ signoff/pending.
      - -12.19 dB at slow_cold (-13.44 to -12.19)
    * - IIP3, 400 and 500 MHz tones, maximum gain
      - at least -10 dBm
-     - -9.17 dBm at fast_hot, -7.08 dBm at slow_cold
+     - -9.17 dBm at fast_hot, -7.08 dBm at slow_cold; no figure at tt (IM3 at the floor), open
    * - Attenuator steps, codes 0 to 5, extracted
      - 6.0 +- 0.5 dB
      - 5.88 to 6.15 dB; code-0 transfer -8.05 to -8.16 dB

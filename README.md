@@ -36,7 +36,7 @@ row marked *pending* stands in signoff/pending with its reason.
 | Gain before trim, trim 8 in transient (reported) | none | 18.15 (fast_hot) to 20.64 dB (tt) | stretch |
 | Noise figure, maximum gain, worst of the judged codes | at most 5.5 dB | 5.498 dB at fast_hot (4.05 at slow_cold, 4.72 at tt) | met |
 | S11, 170 to 860 MHz | at most -8 dB | -12.19 dB at slow_cold (-13.44 at tt, -13.12 at fast_hot) | met |
-| IIP3, maximum gain, worst of the judged codes | at least -10 dBm | -9.17 dBm at fast_hot (code 13; -8.20 to -9.17 over codes 11 to 13), -7.08 dBm at slow_cold | met |
+| IIP3, maximum gain, worst of the judged codes | at least -10 dBm | -9.17 dBm at fast_hot (code 13; -8.20 to -9.17 over codes 11 to 13), -7.08 dBm at slow_cold; no figure at tt, where one code's IM3 at -38 dBm lies only 10.0 dB over the floor | pending |
 | Attenuator steps 1 to 5 (extracted) | 6.0 +- 0.5 dB | 5.88 (step 1, slow_cold) to 6.15 dB (step 3, fast_hot) | met |
 | Stress, 1 us ramps | at most 1.89 V | 1.937 V at fast_hot (1.886 at slow_cold, 1.862 at tt): the drawn attenuator's level shifters while VDDD ramps | pending |
 | Stress, 100 us ramps | at most 1.89 V | 1.850 V at fast_hot (1.800 at tt, 1.767 at slow_cold) | met |
