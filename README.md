@@ -57,8 +57,8 @@ row marked *pending* stands in signoff/pending with its reason.
 | Model, logic bench, standard-cell flow | see the limits | not built yet | pending |
 
 The reference tone's phase does not move the calibration: at tt, 0, 45 and 90 degrees gave the
-same calibrated gain within 0.001 dB (cal bench, schematic with the first attenuator drawn; see
-doc/notes/calibration-reference.rst). The crossings of the specification's ranges are in
+same calibrated gain within 0.001 dB (cal bench at tt with the attenuator's schematic, while the
+calibration chain was designed; see doc/notes/calibration-reference.rst). The crossings of the specification's ranges are in
 doc/crossings.rst.
 
 The plots in doc/plots were drawn by `make plots` (tools/plots.py) from the first circuit's runs
