@@ -1,5 +1,7 @@
 bluvane calibration
 .include build/xschem/bluvane_top.spice
+* KLU takes about a quarter off the run
+.option klu
 .include bench/common/source.sp
 .include bench/common/load.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -32,7 +32,7 @@ def intercept(name, word, high_gain, levels):
     folder = os.environ.get("SIGNOFF_DIR", "")
     # tight tolerances keep the numerical floor below IM3 at the lower tone level
     lines = [circuit(vddd="{vddd}"), TONES, state(word, high_gain, 0),
-             ".options reltol=1e-5 abstol=1e-14 vntol=1e-8\n.control\nset filetype=binary\n"]
+             ".options reltol=1e-5 abstol=1e-14 vntol=1e-8 klu\n.control\nset filetype=binary\n"]
     for index, level in enumerate(levels):
         if index:
             lines.append("set appendwrite\n")

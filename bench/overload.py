@@ -64,7 +64,7 @@ def tone_deck(frequency, periods, word, high_gain, code, saves, raw):
         "VGP GP SC dc 0 sin(0 %.6g %g)\nVGN SC GN dc 0 sin(0 %.6g %g)\n" % (amplitude, frequency, amplitude, frequency),
         state(word, high_gain, code),
         saves,
-        ".option method=gear interp\n",
+        ".option method=gear interp klu\n",
         ".control\nset filetype=binary\ntran %g %g 0 %g\nwrite %s\n.endc\n" % (step, periods / frequency, step, raw),
     ])
 

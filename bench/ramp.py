@@ -135,13 +135,13 @@ def supplies(ramped, other, ramp):
 def sequence_deck(ramped, other, ramp, step, word, high_gain, code, saves, raw):
     vdd, vddd, stop = supplies(ramped, other, ramp)
     # Gear integration: the trapezoidal rule rang on the comparator's floating stack nodes and
-    # showed false peaks above its rail.
+    # showed false peaks above its rail. KLU takes about a quarter off each run.
     return "".join([
         circuit(vdd=vdd, vddd=vddd),
         "VGP GP SC 0\nVGN SC GN 0\n",
         state(word, high_gain, code),
         saves,
-        ".option method=gear\n",
+        ".option method=gear klu\n",
         ".control\nset filetype=binary\ntran %g %g 0 %g\nwrite %s\n.endc\n" % (step, stop, step, raw),
     ])
 
