@@ -16,8 +16,11 @@ from report import MeasureError  # noqa: E402
 LEVELS_DBM = (-30.0, -34.0, -38.0)
 # low-gain mode has about 10 dB less gain, so the same output swing needs 10 dB more
 LOW_GAIN_LEVELS_DBM = (-20.0, -24.0, -28.0)
-# two whole 10 ns periods of the 100 MHz tone spacing after 30 ns of settling
-WINDOW = (30e-9, 50e-9)
+# Two whole 10 ns periods of the 100 MHz tone spacing after 40 ns of settling. From 30 ns the
+# start-up tail still sets the floor about 14 dB higher at tt.
+WINDOW = (40e-9, 60e-9)
+# A 20 ps step reads the tones and products within 0.1 dB of a 2 ps one at tt, in a fifth of the time.
+STEP = 20e-12
 
 # The tones rise under a raised-cosine envelope over the first 10 ns. Started abruptly they ring
 # LNA2's AC-coupled feedback networks, whose tail of about 100 ns leaks into every bin of the window.
@@ -36,7 +39,8 @@ def intercept(name, word, high_gain, levels):
     for index, level in enumerate(levels):
         if index:
             lines.append("set appendwrite\n")
-        lines.append("alterparam level=%g\nreset\ntran 2p 50n 0 2p\nwrite %s.raw v(outp) v(outn)\n" % (level, name))
+        lines.append("alterparam level=%g\nreset\ntran %g %g 0 %g\nwrite %s.raw v(outp) v(outn)\n" % (
+            level, STEP, WINDOW[1], STEP, name))
     lines.append(".endc\n")
     run(name, "".join(lines))
     raw = os.path.join(folder, name + ".raw")

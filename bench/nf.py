@@ -10,6 +10,10 @@ import nf  # noqa: E402
 import trimsearch  # noqa: E402
 from report import MeasureError  # noqa: E402
 
+# 10 MHz steps over the band, 600 MHz among them
+BAND = (170e6, 860e6)
+POINTS = 70
+
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", "")
@@ -20,21 +24,25 @@ def main():
         # one floating generator so that inoise is referred to the whole 75 ohm source
         body = [circuit(vddd="{vddd}"), "VGEN GP GN dc 0 ac 1\n", state(words[calibrated], True, 0),
                 ".control\nset filetype=binary\n"]
-        # each one-point noise run adds one spectrum plot, noise1, noise2 and so on
+        # each noise sweep adds a spectrum plot and an integrated one: noise1, noise3 and so on
         for index, code in enumerate(codes):
             body += ["alterparam seg%d=%d\n" % (bit, (words[code] >> bit) & 1) for bit in range(6)]
-            body.append("reset\nnoise v(outp,outn) VGEN lin 1 600e6 600e6\nwrite nf_code%d.raw noise%d.all\n"
-                        % (code, index + 1))
+            body.append("reset\nnoise v(outp,outn) VGEN lin %d %g %g\nwrite nf_code%d.raw noise%d.all\n"
+                        % (POINTS, BAND[0], BAND[1], code, 2 * index + 1))
         body.append(".endc\n")
         run("nf", "".join(body))
-        figures = {code: nf.from_raw(os.path.join(folder, "nf_code%d.raw" % code), 600e6)[0] for code in codes}
+        raws = {code: os.path.join(folder, "nf_code%d.raw" % code) for code in codes}
+        figures = {code: nf.from_raw(raws[code], 600e6)[0] for code in codes}
+        band = {code: nf.band_worst(raws[code], *BAND) for code in codes}
     except (DeckError, MeasureError, ValueError, OSError) as error:
         fail(str(error))
     for code in codes:
-        print("trim code %d%s: NF %.3f dB" % (code, " (calibrated)" if code == calibrated else "", figures[code]),
-              file=sys.stderr)
+        print("trim code %d%s: NF %.3f dB at 600 MHz, %.3f dB at %.0f MHz in the band" % (
+            code, " (calibrated)" if code == calibrated else "", figures[code], band[code][0], band[code][1] / 1e6),
+            file=sys.stderr)
     print("calibrated_code = %d" % calibrated, file=sys.stderr)
     print("nf_db = %.3f" % max(figures.values()))
+    print("nf_band_db = %.3f" % max(value for value, _ in band.values()))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -270,15 +271,8 @@ def simulate(name, netlist, bench, probes, states):
     body = "".join(".param %s=%s\n" % item for item in sorted(states[0][1].items())) + bench
     # Every AC run solves its operating point from scratch, and at slow_cold gmin stepping often takes
     # over a thousand iterations. Letting Newton run to 400 iterations first costs the least over the corners.
-    body += ".option itl1=400\n" + "\n".join(probe_cards(probes) + lines) + "\n"
-
-    # deck.run includes $SIGNOFF_NETLIST, which is pointed at the probed copy for this run only
-    cells = os.environ["SIGNOFF_NETLIST"]
-    os.environ["SIGNOFF_NETLIST"] = netlist
-    try:
-        run(name, body)
-    finally:
-        os.environ["SIGNOFF_NETLIST"] = cells
+    body += ".option itl1=400 klu\n" + "\n".join(probe_cards(probes) + lines) + "\n"
+    run(name, body, netlist=netlist)
     return loop_margins(rawfile.read(os.path.join(folder, raw)), keys, probes)
 
 
@@ -331,13 +325,18 @@ def main():
         with open(copy, "w") as handle:
             handle.write(texts[0] + texts[1])
 
-        margins = {}
-        for high_gain in (True, False):
+        # the two modes run side by side, one ngspice process each
+        def one(high_gain):
             mode = "high" if high_gain else "low"
             states = [("%s_%d" % (mode, code), parameters(word, high_gain),
                        ("lna1", "lna2") if code in LNA1_CODES else ("lna2",))
                       for code, word in enumerate(words)]
-            margins.update(simulate("stability_" + mode, copy, texts[2], probes, states))
+            return simulate("stability_" + mode, copy, texts[2], probes, states)
+
+        margins = {}
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            for found in pool.map(one, (True, False)):
+                margins.update(found)
 
         with open(os.path.join(folder, "margins.txt"), "w") as handle:
             for key in sorted(margins):

@@ -25,7 +25,10 @@ class NoiseFigureTest(unittest.TestCase):
         cls.folder = cls.scratch.name
         spicerun.run_deck(os.path.join(CASES, "nf_pad.sp"), cls.folder)
         spicerun.run_deck(os.path.join(CASES, "nf_shunt.sp"), cls.folder)
+        spicerun.run_deck(os.path.join(CASES, "nf_reactive.sp"), cls.folder)
         cls.pad = os.path.join(cls.folder, "pad.raw")
+        cls.rc = os.path.join(cls.folder, "rc.raw")
+        cls.rl = os.path.join(cls.folder, "rl.raw")
         cls.shunt = os.path.join(cls.folder, "shunt.raw")
 
     @classmethod
@@ -45,6 +48,27 @@ class NoiseFigureTest(unittest.TestCase):
         value, density = nf.from_raw(self.shunt, 600e6)
         self.assertAlmostEqual(value, 10 * math.log10(1.5), delta=0.05)
         self.assertAlmostEqual(density, math.sqrt(4 * nf.BOLTZMANN * 290 * 37.5), delta=1e-12)
+
+    def test_band_worst_at_either_edge(self):
+        # F = 1 + R Rs / |Z|^2 peaks at 860 MHz with the series C and at 170 MHz with the series L
+        expected = 10 * math.log10(1 + 150 * 75 / (150 ** 2 * (1 + (170 / 860) ** 2)))
+        for path, edge in ((self.rc, 860e6), (self.rl, 170e6)):
+            value, freq = nf.band_worst(path, 170e6, 860e6)
+            self.assertAlmostEqual(value, expected, delta=0.02)
+            self.assertAlmostEqual(freq, edge, delta=1e3)
+
+    def test_band_worst_inside(self):
+        # a band that stops short of the worst edge reads its own edge, between the run's points
+        value, freq = nf.band_worst(self.rc, 170e6, 605e6)
+        expected = 10 * math.log10(1 + 150 * 75 / (150 ** 2 * (1 + (170 / 605) ** 2)))
+        self.assertAlmostEqual(freq, 605e6, delta=1e3)
+        self.assertAlmostEqual(value, expected, delta=0.02)
+
+    def test_band_outside_or_empty(self):
+        with self.assertRaisesRegex(nf.NoiseFigureError, "outside the noise run"):
+            nf.band_worst(self.rc, 100e6, 860e6)
+        with self.assertRaisesRegex(nf.NoiseFigureError, "is empty"):
+            nf.band_worst(self.rc, 860e6, 170e6)
 
     def test_formula(self):
         density = math.sqrt(4 * nf.BOLTZMANN * 290 * 75)

@@ -38,14 +38,32 @@ def density_at(freqs, densities, freq):
     return float(math.sqrt(power))
 
 
-def from_raw(path, freq, source_ohms=SOURCE_OHMS, kelvin=REFERENCE_KELVIN, which="noise spectral"):
+def _spectrum(path, which):
     plot = rawfile.load(path, which)
     if plot.is_complex or not plot.has("inoise_spectrum"):
         raise NoiseFigureError(f"{path}: plot '{plot.name}' has no inoise_spectrum; write the noise1 plot")
     if plot.names[0].lower() != "frequency":
         raise NoiseFigureError(f"{path}: plot '{plot.name}' has no frequency scale")
-    density = density_at(plot.scale, plot.vector("inoise_spectrum"), freq)
+    return plot.scale, plot.vector("inoise_spectrum")
+
+
+def from_raw(path, freq, source_ohms=SOURCE_OHMS, kelvin=REFERENCE_KELVIN, which="noise spectral"):
+    density = density_at(*_spectrum(path, which), freq)
     return noise_figure_db(density, source_ohms, kelvin), density
+
+
+def band_worst(path, low, high, source_ohms=SOURCE_OHMS, kelvin=REFERENCE_KELVIN, which="noise spectral"):
+    """Largest NF and its frequency over [low, high], at the run's points and both band edges."""
+    if not 0 < low < high:
+        raise NoiseFigureError(f"band {low:g} to {high:g} Hz is empty")
+    freqs, densities = _spectrum(path, which)
+    inside = [float(freq) for freq in freqs if low < freq < high]
+    worst = None
+    for freq in [low] + inside + [high]:
+        value = noise_figure_db(density_at(freqs, densities, freq), source_ohms, kelvin)
+        if worst is None or value > worst[0]:
+            worst = (value, freq)
+    return worst
 
 
 # COMMAND LINE

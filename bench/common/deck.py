@@ -25,9 +25,13 @@ def environment():
     return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
-def run(name, body, title=None, timeout_steps=None):
-    """Write NAME.sp in the run folder around the corner header and cells, run ngspice, return its log."""
-    folder, header, netlist = environment()
+def run(name, body, title=None, netlist=None):
+    """Write NAME.sp in the run folder around the corner header and cells, run ngspice, return its log.
+
+    NETLIST, where given, stands in for the cells of $SIGNOFF_NETLIST.
+    """
+    folder, header, cells = environment()
+    netlist = netlist or cells
     # Benches run decks from several threads into one folder, so the start-up file is replaced
     # whole and never seen half written.
     spiceinit = os.path.join(folder, ".spiceinit")
