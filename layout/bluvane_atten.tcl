@@ -86,11 +86,14 @@ device ls_p084 sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 viagb 100}
 device ls_p2 sky130_fd_pr__pfet_01v8 {w 2 l 0.15 viagb 100}
 device ls_plvt6 sky130_fd_pr__pfet_01v8_lvt {w 6 l 0.35 viagb 100}
 device ls_plvt042 sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 0.35 viagb 100}
+device ls_mim sky130_fd_pr__cap_mim_m3_1 {w 2 l 2}
 
 # LEVEL SHIFTER
 # One row of NMOS, one row of PMOS turned over, and a channel of M3 tracks between them.
 load lvlshift_tree -silent
-set tracks {VSS INF INB FOOT CASC LATCH VMID VQ1 LATCHB CASCB FOOTB OUT OUTB VDDD VQ3}
+# FOOT and FOOTB float whenever their legs are off, so each lies between a quiet track and its
+# own leg's input. Beside INB, FOOT followed the VDDD ramp to 1.95 V at fast_hot.
+set tracks {VSS FOOT INF INB FOOTB CASC VMID VQ1 LATCH LATCHB CASCB OUT OUTB VDDD VQ3}
 set track_left -2.0
 set track_right 70.0
 foreach net $tracks {
@@ -187,6 +190,22 @@ foreach net {OUT OUTB VDDD VQ1 VMID VQ3 VSS} {
     label $net c m3
     port make $index
     incr index
+}
+# power-up MIMs beyond the PMOS row, top plates on the latch nodes
+# top bottom x
+foreach {top bottom x} {LATCH VQ3 46.0 LATCHB VSS 55.0} {
+    place ls_mim $x $row_y
+    set riser_x [expr {$x - 0.73}]
+    vwire m4 $riser_x 23.0 $row_y 0.4
+    via 3 $riser_x 23.0
+    via 2 $riser_x 23.0
+    vwire m2 $riser_x 23.0 $track_y($top) 0.4
+    via 2 $riser_x $track_y($top)
+    set plate_x [expr {$x + 3.0}]
+    hwire m3 $row_y [expr {$x + 1.8}] $plate_x 0.4
+    via 2 $plate_x $row_y
+    vwire m2 $plate_x $row_y $track_y($bottom) 0.4
+    via 2 $plate_x $track_y($bottom)
 }
 save lvlshift_tree
 

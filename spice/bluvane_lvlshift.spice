@@ -31,6 +31,14 @@ XMN5 LATCH LATCHB VQ1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XMP4B LATCHB LATCH VQ3 VQ3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; matches MP4
 XMN5B LATCHB LATCH VQ1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 ; skewed so OUT powers up at VQ1 with VDDD off
 
+* POWER-UP STATE
+* With VDDD off neither leg pulls, and OUT must come up at VQ1. The skew of MN5B sets that on
+* a slow ramp, but on a 1 us VDD ramp at ff and -40 C the latch decides while VQ3 is below
+* 1.2 V, where the LVT pull-ups lead and the gate load of MN5B held LATCH back, so OUT came up
+* at VQ3. The MIMs tie LATCH to VQ3 and LATCHB to VSS while the rails rise.
+XCU LATCH VQ3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 10 fF, near the latch node's own load
+XCD LATCHB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; matches XCU, so both nodes switch alike
+
 * OUTPUT INVERTERS
 XMP6 OUT LATCH VQ3 VQ3 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; a few ns into the 50 kohm gate feed
 XMN6 OUT LATCH VQ1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; body effect from VQ1 is covered by 1.6 V of drive
