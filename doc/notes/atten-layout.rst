@@ -30,8 +30,10 @@ Floorplan
   its whole length, 1.15 um from it. Node wiring reaches the switches from below, so no node
   wire runs beside the bus, and no metal runs over it.
 - The level shifter is drawn once (NMOS row, PMOS row turned over, a channel of 15 M3 tracks
-  between them, the input resistor underneath) and placed six times on the left. G0 to G5 run
-  as M3 lines across both halves.
+  between them, the input resistor underneath, two 2 x 2 um MIMs beyond the PMOS row) and
+  placed six times on the left. G0 to G5 run as M3 lines across both halves. The order of the
+  tracks keeps each floating foot node away from rising wires (see the note on the level
+  shifter during supply ramps).
 - The G0 divider (R1, one 40 um finger, and R2, four 76 um fingers) lies above the top level
   shifter. Its reason is in the note on tap 0 at 0 dBm.
 - The two 30 x 30 um VQ1 decoupling MIMs sit at the right-hand edge.
