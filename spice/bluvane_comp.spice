@@ -3,11 +3,11 @@
 
 * CLOCK INPUT
 * A lightly loaded kit buffer overshoots VDDD by about 0.1 V. The resistor and the gate load
-* round the edge, so no gate sees the overshoot. The edge is also kept slow (2.5 ns from 10
+* round the edge, so no gate sees the overshoot. The edge is also kept slow (3.5 ns from 10
 * to 90% at tt), because the clocked gates couple into latch and drain nodes that are held
-* only by reset switches that are turning off. With 40 kohm those nodes rose 16 mV above
-* VDDD at fast_hot and with 80 kohm 8 mV.
-XRCLK CLK CLKF VSS sky130_fd_pr__res_high_po w=0.35 l=72 ; about 80 kohm, 1 ns with the clocked gates
+* only by reset switches that are turning off. A slow edge lets the tail current drain that
+* charge while it comes. At ss, -40 C with low resistors 80 kohm left DP 77 mV above VDDD.
+XRCLK CLK CLKF VSS sky130_fd_pr__res_high_po w=0.35 l=108 ; about 120 kohm, 1.5 ns with the clocked gates
 
 * PREAMPLIFIER
 * The inputs sit near 1.4 V, so a latch pair driven from them runs in deep triode and the
@@ -41,6 +41,10 @@ XMRLN LN CLKF VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMRLP LP CLKF VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMRDP DP CLKF VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; holds DP while the pair turns on
 XMRDN DN CLKF VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; matches MRDP
+* Once MRDP is off, the rest of the clock edge (about |Vtp|, largest at ss and -40 C) still
+* couples into DP through its overlap capacitance. The MIMs divide that step.
+XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; about 20 fF
+XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; matches XCDP
 
 * At reset the low latch output coupled into the high one through the cross-coupled
 * gate-drain capacitance as it rose, and pushed it 76 mV above VDDD at tt. The equaliser

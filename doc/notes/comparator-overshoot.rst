@@ -40,8 +40,63 @@ At tt the highest node was 27.3 mV above VDDD and the stress 1.814 V, and at fas
 and 1.861 V, with offsets of 0.055 and 0.041 mV (comp bench, schematic).
 At slow_cold (VDDD = 1.75 V) the same bench gave a stress of 1.783 V, but a node still rose
 66.5 mV above VDDD and another fell 22.2 mV below VSS, with no decision errors and an offset of
-0.041 mV (comp bench, schematic). The bench does not name the node; the weaker reset switches
-at ss and -40 C hold DP and DN less well. This misses the project row of 40 mV and is open.
+0.041 mV (comp bench, schematic). The next section traces and mends it.
+
+Drain nodes at ss and -40 C
+---------------------------
+
+The comp bench's deck, rerun with every internal node written out, named the nodes: DP and DN
+rose 66.5 mV above VDDD at slow_cold and 76.8 mV at ss, -40 C, 3.15 V with low resistors and
+capacitors, within 1 ns of the rising clock edge, and LP and LN 33 and 40 mV (schematic). The
+drain reset switch MRDP turns off once CLKF is within |Vtp| of VDDD. The rest of the edge
+still couples into DP through its gate overlap capacitance, and |Vtp| is largest at ss and
+-40 C. The tail current drains that charge only as fast as the pair conducts.
+
+Two changes act on it:
+
+- A 3 x 3 um MIM from each drain node to VSS divides the coupled step. 2 x 2 um MIMs left DP
+  43 mV above VDDD at ss, -40 C with low resistors and capacitors.
+- The clock filter went from 80 to 120 kohm, so more of the edge comes while the tail already
+  draws current. With the MIMs alone LP and LN stayed at 39.6 mV there, and with both 29.6 mV.
+
+The decision takes longer (resolve_ns 2.29 at slow_cold against 1.32 before, clk_to_out_ns 6.17
+against 5.13), well inside the 25 ns clock high time.
+
+Results of the comp bench (schematic, no mismatch samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - above_vddd_mv
+     - below_vss_mv
+     - comp_stress_v
+     - comp_offset_mv
+     - comp_errors
+   * - slow_cold
+     - 25.3 (66.5 before)
+     - 22.2
+     - 1.775
+     - 0.041
+     - 0
+   * - tt
+     - 11.3 (27.3 before)
+     - 8.3
+     - 1.810
+     - 0.055
+     - 0
+   * - fast_hot
+     - 10.7 (16.7 before)
+     - 7.4
+     - 1.861
+     - 0.041
+     - 0
+   * - ss, -40 C, 3.15 V, low R and C
+     - 30.9 (76.8 before)
+     - 28.8
+     - 1.781
+     - 0.085
+     - 0
 
 Longer latch and reset devices
 ------------------------------
