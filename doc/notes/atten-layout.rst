@@ -188,10 +188,39 @@ The bus change gains about 0.15 dB and the divider costs 0.05 to 0.15 dB of it, 
 slow_cold, where tap 0 has the least gate drive.
 
 ``signoff run signoff/bluvane_atten.toml`` passes: no DRC error in the kit's KLayout deck or
-Magic's full rules, LVS match for ``bluvane_atten`` (193 devices) and ``bluvane_lvlshift``, the
-block row at every corner (step 5 from 6.09 to 6.13 dB), and the planted fault
+Magic's full rules, LVS match for ``bluvane_atten`` (205 devices, with the two power-up MIMs of
+each level shifter) and ``bluvane_lvlshift`` (19 devices), the block row at every corner (step
+5 at 6.10 dB at tt, 6.09 dB at slow_cold and 5.75 dB at fast_hot), and the planted fault
 (``tests/faults/atten_node0_over_bus.patch``, node 0 run on M5 along the bus) fails the block
-row at every corner (step 5 at 5.36 to 5.48 dB).
+row at every corner (step 5 at 5.36 to 5.49 dB).
+
+Solver sensitivity of the block bench at fast_hot
+-------------------------------------------------
+
+The block bench's steps at fast_hot depend on the solver's settings by more than the last
+layout change moved them. Step 5 of the same deck, with the shifters' operating points equal in
+every case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - Extraction before the track reorder
+     - Current extraction
+   * - KLU (the bench)
+     - 6.13 dB
+     - 5.75 dB
+   * - KLU, gmin = 1e-9
+     - 5.75 dB
+     - 5.92 dB
+   * - Sparse, gmin = 1e-9
+     - 6.02 dB
+     - 6.02 dB
+
+Steps 1 to 4 move by up to 0.17 dB between settings in the same way. The cause is not found.
+The row is met, but its figure at fast_hot carries about 0.4 dB of numerical uncertainty, and
+the ``atten`` bench on the whole circuit (same corner, same extraction) gives step 5 at
+6.08 dB.
 
 Points to know
 --------------
