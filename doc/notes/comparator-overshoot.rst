@@ -97,6 +97,24 @@ Results of the comp bench (schematic, no mismatch samples):
      - 1.781
      - 0.085
      - 0
+   * - ss, -40 C, 3.45 V
+     - 18.6 (50.3 before)
+     - 13.3
+     - 1.869
+     - 0.039
+     - 0
+   * - ff, -40 C, 3.45 V
+     - 13.1 (31.8 before)
+     - 10.0
+     - 1.862
+     - 0.075
+     - 0
+
+The detector chain's offset bench at tt (30 mismatch samples) gives chain_offset 0.327 dB
+(3 sigma) and chain_balance -0.023 dB. Over its first ten samples the offsets equal those of
+the comparator before the change, but for one sample that moved by one step of the bench's
+ramp (0.03 dB). The cal bench at fast_hot calibrates to 20.55 dB at trim 14 with cal_stress
+1.861 V, as before.
 
 Longer latch and reset devices
 ------------------------------
