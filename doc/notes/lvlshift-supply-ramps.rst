@@ -97,3 +97,14 @@ mode, trim 8, 1 us ramps):
      - VDDD ramped, VDD on
      - 0 and 5
      - 1.780 V (1.886 V in the last .ci/run)
+   * - tt
+     - VDDD ramped, VDD on
+     - 0 and 5
+     - 1.800 V, the input devices at VDDD (1.862 V in the last .ci/run)
+
+The 100 us ramps and the other gain states of the ramp bench were not rerun.
+
+At the other crossings of the specification's ranges (ss at 105 C and 3.15 V, ss at -40 C and
+3.45 V, ff at 105 C and 3.15 V, ss at -40 C with low resistors and capacitors, ff at 105 C
+with high resistors and capacitors) the lvlshift bench gives ramp_state_errors 0, delay_ns
+1.87 to 6.31 and lvlshift_stress_v at most 1.865 V.
