@@ -113,8 +113,16 @@ Results of the comp bench (schematic, no mismatch samples):
 The detector chain's offset bench at tt (30 mismatch samples) gives chain_offset 0.327 dB
 (3 sigma) and chain_balance -0.023 dB. Over its first ten samples the offsets equal those of
 the comparator before the change, but for one sample that moved by one step of the bench's
-ramp (0.03 dB). The cal bench at fast_hot calibrates to 20.55 dB at trim 14 with cal_stress
-1.861 V, as before.
+ramp (0.03 dB). The cal bench calibrates to 20.55 dB at trim 14 with cal_stress 1.861 V at fast_hot, as
+before, and to 20.06 dB at trim 6 with 1.778 V at slow_cold.
+
+With the whole sequence mirrored (polarity -1) at ss, -40 C, 3.15 V with low resistors and
+capacitors the figures are the same (30.9 mV above VDDD, 28.8 mV below VSS, no errors).
+
+At the remaining crossings (ss at 105 C and 3.15 V, ff at 105 C and 3.15 V, ff at 105 C with
+high resistors and capacitors) the highest node is 9.5, 10.3 and 8.1 mV above VDDD. At ss and
+105 C the comparator's offset without mismatch is 0.027 mV, which signoff declines to read as
+mV ("not measured"), because it lies so far under the 1 mV row.
 
 Longer latch and reset devices
 ------------------------------
