@@ -49,8 +49,8 @@ XRHN INN VMID VSS sky130_fd_pr__res_high_po w=0.35 l=22
 * MP1 or MN4. The upper outputs are held at or above about VMID by NMOS followers from VDD
 * and the lower ones at or below about VMID by PMOS followers to VSS, so the clamp current
 * never passes through the ladder. Each follower has its body on its source and copies a
-* replica diode whose source sits on VMID, so the onset tracks the threshold over corners.
-* At rest a follower sits about 0.85 V below its onset and is off.
+* replica diode referred to VMID, so the onset tracks the threshold over corners. At rest a
+* follower sits about 0.6 V below its onset and is off.
 XMCUP VDD VBU OUTUP OUTUP sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=22 ps=22 ; 20 times the replica; twice as wide moved S11 by 0.6 dB
 CJCUP OUTUP VDD 15f
 XMCUN VDD VBU OUTUN OUTUN sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=22 ps=22 ; matches MCUP
@@ -61,15 +61,20 @@ XMCLN VSS VBL OUTLN OUTLN sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=8.7 as=8.7
 CJCLN OUTLN VSS 18f
 
 * CLAMP REPLICAS
-* about 20 uA each; the two replica currents enter and leave VMID together, so the ladder
-* carries only their difference
-XRRU VDD VBU VSS sky130_fd_pr__res_high_po w=0.35 l=57 ; 62 kohm from VDD to about VMID + 0.55 V
-XMRU VBU VBU VMID VMID sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one twentieth of MCUP
-CJRU VMID VDD 2f
+* The two replica currents enter and leave VMID together, so the ladder carries only their
+* difference. Each replica source sits one resistor drop inside VMID, so the followers start
+* to conduct 0.16 to 0.23 V before their outputs reach VMID. At ss and -40 C a PMOS follower
+* needs some 0.2 V of overdrive for the 1.4 mA of a 0 dBm peak, and an onset at VMID let
+* OUTLN reach 1.92 V.
+XRRU VDD VBU VSS sky130_fd_pr__res_high_po w=0.35 l=38 ; 41 kohm, 14 to 19 uA, so the followers carry more at a given overdrive
+XMRU VBU VBU SRU SRU sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one twentieth of MCUP
+XRSU SRU VMID VSS sky130_fd_pr__res_high_po w=0.35 l=11 ; 12 kohm, onset 0.16 V inside VMID at ss and -40 C
+CJRU SRU VDD 2f
 XCBU VBU VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds VBU against the followers' overlap coupling
-XMRL VBL VBL VMID VMID sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one twentieth of MCLP
-CJRL VMID VSS 2f
-XRRL VBL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=57 ; 62 kohm to VSS, matches XRRU
+XMRL VBL VBL SRL SRL sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one twentieth of MCLP
+XRSL VMID SRL VSS sky130_fd_pr__res_high_po w=0.35 l=11 ; matches XRSU
+CJRL SRL VSS 2f
+XRRL VBL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=38 ; matches XRRU
 XCBL VBL VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; as XCBU
 
 * WIRE-LOAD ESTIMATES

@@ -52,7 +52,7 @@ Cw5 MID VSS 20f
 * parallel in low-gain mode through the cut switches at its two ends, and has its own six
 * segment lines. In high-gain mode those lines hold still and both cut switches are open, with
 * their bootstrap capacitors on the stage side, so the island only sees the stage through two
-* open switches and sits on VQ through its own hold resistors.
+* open switches and sits on the coupled ends' level through its own hold resistors.
 .subckt bluvane_lna2_fbn OUT IN MODE SEG0 SEG1 SEG2 SEG3 SEG4 SEG5 SEGL0 SEGL1 SEGL2 SEGL3 SEGL4 SEGL5 VQ VDD VSS
 * 10 kohm straight across the stage, outside the coupled network. Without it the coupling caps,
 * Miller-multiplied by the stage's open-loop gain, load the first stage's outputs below 50 MHz and
@@ -95,9 +95,13 @@ XSL1 L1 L0 SEGL1 VDD VSS bluvane_lna2_nsw wsw=20
 XRL0 L0 LB sky130_fd_pr__res_generic_po w=2 l=1.2
 XSL0 L0 LB SEGL0 VDD VSS bluvane_lna2_nsw wsw=20
 XSI B LB MODE VDD VSS bluvane_lna2_nsw wsw=30
-* 50 kohm island holds, light against the string in low-gain mode
-XRHL LA VQ VSS sky130_fd_pr__res_high_po w=0.35 l=48
-XRHL2 LB VQ VSS sky130_fd_pr__res_high_po w=0.35 l=48
+* Island holds to the coupled ends rather than to VQ. In high-gain mode a cut switch whose gate
+* follows A turns on at the peaks of a 0 dBm swing and pumps the island. Held on VQ, that
+* current left A through its own hold and pulled the segment channels 0.08 V below VQ1 at
+* fast_hot. Returned to A and B, it never leaves the network. 150 kohm each bridges the
+* high-gain string with 300 kohm, under 1 % of its largest resistance.
+XRHL LA A VSS sky130_fd_pr__res_high_po w=0.35 l=138
+XRHL2 LB B VSS sky130_fd_pr__res_high_po w=0.35 l=138
 .ends
 
 * FEEDBACK NETWORK, UPPER HALF (PMOS SWITCHES, LOW IS ON)
@@ -137,8 +141,8 @@ XSL1 L1 L0 SEGL1 VSS bluvane_lna2_psw wsw=96
 XRL0 L0 LB sky130_fd_pr__res_generic_po w=2 l=1.2
 XSL0 L0 LB SEGL0 VSS bluvane_lna2_psw wsw=96
 XSI B LB MODE VSS bluvane_lna2_psw wsw=144
-XRHL LA VQ VSS sky130_fd_pr__res_high_po w=0.35 l=48
-XRHL2 LB VQ VSS sky130_fd_pr__res_high_po w=0.35 l=48
+XRHL LA A VSS sky130_fd_pr__res_high_po w=0.35 l=138
+XRHL2 LB B VSS sky130_fd_pr__res_high_po w=0.35 l=138
 .ends
 
 * BOOTSTRAPPED SWITCHES
