@@ -1,12 +1,15 @@
 import math
 import os
+import re
+import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "common"))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
-from deck import DeckError, fail, run  # noqa: E402
+from deck import ROOT, SPICEINIT, DeckError, environment, fail  # noqa: E402
 from top import circuit, state, trim_gains, trim_table  # noqa: E402
 import rawfile  # noqa: E402
 import stress  # noqa: E402
@@ -29,7 +32,7 @@ POINTS_PER_PERIOD = 50
 FIRST_PERIODS = 16
 LONGEST_PERIODS = 128
 SETTLED_V = 1e-3
-WORKERS = 3
+WORKERS = int(os.environ.get("OVERLOAD_WORKERS", "3"))
 # LNA1's devices see VDD/2 plus the pin excursion, so they get a figure of their own
 FIRST_STAGE = "xdut.xlna1"
 
@@ -53,8 +56,7 @@ def states(words, calibrated):
     return tuple(chosen)
 
 
-def tone_deck(frequency, periods, word, high_gain, code, saves, raw):
-    step = 1 / (frequency * POINTS_PER_PERIOD)
+def tone_deck(frequency, word, high_gain, code, saves):
     amplitude = half_peak()
     # The sines start at zero, and the transient starts from the operating point, which the
     # DC-coupled source leaves settled. Gear integration as in the ramp bench. Output on the
@@ -65,31 +67,132 @@ def tone_deck(frequency, periods, word, high_gain, code, saves, raw):
         state(word, high_gain, code),
         saves,
         ".option method=gear interp klu\n",
-        ".control\nset filetype=binary\ntran %g %g 0 %g\nwrite %s\n.endc\n" % (step, periods / frequency, step, raw),
     ])
+
+
+# TRANSIENT IN STAGES
+# One ngspice process runs each state and is paused at every settling check, so that a longer
+# run carries on from where the shorter one stopped instead of starting again from zero.
+ERROR_LINE = re.compile(r"\s*(Error|.*Timestep too small|.*singular matrix|.*simulation interrupted)", re.I)
+
+
+class Transient:
+    """A transient of one deck in ngspice's pipe mode, stopped and resumed at chosen times."""
+
+    def __init__(self, folder, name, deck_text, step, length):
+        self.folder = folder
+        self.name = name
+        self.step = step
+        self.length = length
+        self.count = 0
+        self.started = False
+        self.log = []
+        deck = os.path.join(folder, name + ".sp")
+        with open(deck, "w") as handle:
+            handle.write(deck_text)
+        # Start-up file as in the batch runs, replaced whole because other threads share the folder
+        spiceinit = os.path.join(folder, ".spiceinit")
+        scratch = "%s.%d.%d" % (spiceinit, os.getpid(), threading.get_ident())
+        with open(scratch, "w") as handle:
+            handle.write(SPICEINIT.format(root=ROOT))
+        os.replace(scratch, spiceinit)
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                            errors="replace")
+        except FileNotFoundError:
+            raise DeckError("ngspice is not installed or not on PATH") from None
+
+    def command(self, text):
+        """Send one command and return what ngspice printed for it."""
+        self.count += 1
+        mark = "end_of_command_%d" % self.count
+        try:
+            self.process.stdin.write("%s\necho %s\n" % (text, mark))
+            self.process.stdin.flush()
+        except OSError:
+            raise DeckError("%s: ngspice ended before '%s'" % (self.name, text)) from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.write_log()
+                raise DeckError("%s: ngspice ended during '%s'" % (self.name, text))
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.append(output)
+        return output
+
+    def run_to(self, stop, raw):
+        """Carry the transient on to STOP seconds and write every saved vector so far to RAW."""
+        self.command("delete all")
+        self.command("stop when time > %.9g" % stop)
+        if self.started:
+            output = self.command("resume")
+        else:
+            self.command("set filetype=binary")
+            output = self.command("tran %g %g 0 %g" % (self.step, self.length, self.step))
+            self.started = True
+            try:
+                check_start(self.name, output)
+            except DeckError:
+                self.close()
+                raise
+        paused = "pause requested" in output
+        errors = [line for line in output.splitlines() if ERROR_LINE.match(line)
+                  and not (paused and "simulation interrupted" in line)]
+        if errors or not paused:
+            self.close()
+            raise DeckError("%s: ngspice failed at %g s: %s" % (
+                self.name, stop, "; ".join(errors[:3]) or "the run ended before its stop"))
+        self.command("write %s" % raw)
+
+    def write_log(self):
+        with open(os.path.join(self.folder, self.name + ".log"), "w") as handle:
+            handle.write("".join(self.log))
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            self.process.wait()
+        self.process.stdout.close()
+        self.write_log()
 
 
 def settled_run(transistors, saves, frequency, label, word, high_gain, code):
     """Worst stress of one state and of the first stage alone, from a run long enough for its period peaks to settle."""
-    folder = os.environ.get("SIGNOFF_DIR", "")
+    folder, header, netlist = environment()
+    deck = "overload_%dmhz_%s_code%d" % (round(frequency / 1e6), label, code)
+    text = "%s\n.include %s\n.include %s\n%s.end\n" % (deck, header, netlist,
+                                                       tone_deck(frequency, word, high_gain, code, saves))
+    # The transient's own end lies a period beyond the last check, so every check ends in a pause
+    transient = Transient(folder, deck, text, 1 / (frequency * POINTS_PER_PERIOD), (LONGEST_PERIODS + 1) / frequency)
+    raw = os.path.join(folder, deck + ".raw")
     periods = FIRST_PERIODS
-    while True:
-        deck = "overload_%dmhz_%s_code%d" % (round(frequency / 1e6), label, code)
-        check_start(deck, run(deck, tone_deck(frequency, periods, word, high_gain, code, saves, deck + ".raw")))
-        raw = os.path.join(folder, deck + ".raw")
-        plot = rawfile.select(rawfile.read(raw), "tran", raw)
-        time, envelope = stress.envelope(transistors, plot, deck)
-        peaks = stress.period_peaks(time, envelope, 1 / frequency)
-        record = stress.worst_in_plot(transistors, plot, deck)
-        first_stage = stress.worst_in_plot(stress.within(transistors, [FIRST_STAGE]), plot, deck)
-        os.remove(raw)
-        if stress.settled(peaks, SETTLED_V):
-            return record, first_stage, "%s: %s after %d periods, last two peaks %.4f and %.4f V; first stage %.4f V" % (
-                deck, record.describe(), periods, peaks[-2], peaks[-1], first_stage.value)
-        if periods >= LONGEST_PERIODS:
-            raise MeasureError("%s: the period peak still moves after %d periods (%.4f then %.4f V)" % (
-                deck, periods, peaks[-2], peaks[-1]))
-        periods *= 2
+    try:
+        while True:
+            transient.run_to(periods / frequency, raw)
+            plot = rawfile.select(rawfile.read(raw), "tran", raw)
+            time, envelope = stress.envelope(transistors, plot, deck)
+            peaks = stress.period_peaks(time, envelope, 1 / frequency)
+            record = stress.worst_in_plot(transistors, plot, deck)
+            first_stage = stress.worst_in_plot(stress.within(transistors, [FIRST_STAGE]), plot, deck)
+            os.remove(raw)
+            if stress.settled(peaks, SETTLED_V):
+                return record, first_stage, "%s: %s after %d periods, last two peaks %.4f and %.4f V; first stage %.4f V" % (
+                    deck, record.describe(), periods, peaks[-2], peaks[-1], first_stage.value)
+            if periods >= LONGEST_PERIODS:
+                raise MeasureError("%s: the period peak still moves after %d periods (%.4f then %.4f V)" % (
+                    deck, periods, peaks[-2], peaks[-1]))
+            periods *= 2
+    finally:
+        transient.close()
 
 
 def main():

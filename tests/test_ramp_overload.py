@@ -4,6 +4,8 @@ import sys
 import tempfile
 import unittest
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
@@ -156,6 +158,78 @@ class OverloadTest(unittest.TestCase):
         self.assertEqual([label for label, _, _ in found], ["trim14", "calibrated", "low_gain", "trim0"])
         found = overload.states(words, 1)
         self.assertEqual([label for label, _, _ in found], ["trim0", "calibrated", "trim2", "low_gain", "trim15"])
+
+
+RC_DECK = """rc low-pass, tau 1 us, driven at 1 MHz
+V1 a 0 dc 0 sin(0 1 1e6)
+R1 a b 1k
+C1 b 0 1n
+.option interp
+.end
+"""
+
+OP_FAIL_DECK = """diode held to two Newton steps, whose operating point fails
+V1 a 0 5
+R1 a b 1
+D1 b 0 dmod
+.model dmod d is=1e-14
+.option itl1=2 gminsteps=0 srcsteps=0 noopiter
+.end
+"""
+
+
+class TransientTest(unittest.TestCase):
+    """The staged transient against an RC low-pass of known steady-state response."""
+
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory(prefix="staged")
+        self.folder = self.scratch.name
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+    def plot(self, name):
+        path = os.path.join(self.folder, name)
+        return rawfile.select(rawfile.read(path), "tran", path)
+
+    def test_resumed_run_carries_on(self):
+        transient = overload.Transient(self.folder, "rc", RC_DECK, 10e-9, 9e-6)
+        try:
+            transient.run_to(2e-6, os.path.join(self.folder, "first.raw"))
+            transient.run_to(8e-6, os.path.join(self.folder, "second.raw"))
+        finally:
+            transient.close()
+        first, second = self.plot("first.raw"), self.plot("second.raw")
+        self.assertAlmostEqual(first.scale[-1], 2e-6, delta=20e-9)
+        self.assertAlmostEqual(second.scale[-1], 8e-6, delta=20e-9)
+        # the second file holds the first stage unchanged
+        count = len(first.scale)
+        self.assertLess(abs(second.node("b")[:count] - first.node("b")).max(), 1e-9)
+        # steady state: 1/sqrt(1 + (2 pi)^2) of the drive, lagging by 81 degrees
+        last = second.scale >= 7e-6
+        output = second.node("b")[last]
+        self.assertAlmostEqual((output.max() - output.min()) / 2, 0.1572, delta=0.003)
+        self.assertGreater(second.node("b")[int(np.argmin(abs(second.scale - 7.475e-6)))], 0.15)
+
+    def test_failed_operating_point_is_refused(self):
+        transient = overload.Transient(self.folder, "opfail", OP_FAIL_DECK, 1e-9, 20e-9)
+        with self.assertRaisesRegex(DeckError, "operating point failed"):
+            transient.run_to(10e-9, os.path.join(self.folder, "opfail.raw"))
+        transient.close()
+        self.assertFalse(os.path.exists(os.path.join(self.folder, "opfail.raw")))
+
+    def test_run_past_its_end_fails(self):
+        transient = overload.Transient(self.folder, "short", RC_DECK, 10e-9, 1e-6)
+        with self.assertRaisesRegex(DeckError, "ended before its stop"):
+            transient.run_to(2e-6, os.path.join(self.folder, "short.raw"))
+        transient.close()
+
+    def test_broken_deck_fails(self):
+        transient = overload.Transient(self.folder, "broken", RC_DECK.replace("C1 b 0 1n", "X1 b 0 nosuchcell"),
+                                       10e-9, 9e-6)
+        with self.assertRaises(DeckError):
+            transient.run_to(2e-6, os.path.join(self.folder, "broken.raw"))
+        transient.close()
 
 
 if __name__ == "__main__":
