@@ -76,6 +76,18 @@ def tone_deck(frequency, word, high_gain, code, saves):
 ERROR_LINE = re.compile(r"\s*(Error|.*Timestep too small|.*singular matrix|.*simulation interrupted)", re.I)
 
 
+def stopped_at_check(output):
+    """True when ngspice's output for one run or resume ends at the stop condition.
+
+    A stop that falls while a step is still being solved is reported as an iteration limit rather
+    than a pause. The run is intact, and the next resume solves that step again.
+    """
+    if re.search(r"pause requested", output):
+        return True
+    return bool(re.search(r"condition met: stop", output)
+                and re.search(r"doAnalyses: Too many iterations without convergence", output))
+
+
 class Transient:
     """A transient of one deck in ngspice's pipe mode, stopped and resumed at chosen times."""
 
@@ -140,7 +152,7 @@ class Transient:
             except DeckError:
                 self.close()
                 raise
-        paused = "pause requested" in output
+        paused = stopped_at_check(output)
         errors = [line for line in output.splitlines() if ERROR_LINE.match(line)
                   and not (paused and "simulation interrupted" in line)]
         if errors or not paused:

@@ -224,6 +224,15 @@ class TransientTest(unittest.TestCase):
             transient.run_to(2e-6, os.path.join(self.folder, "short.raw"))
         transient.close()
 
+    def test_stop_outputs(self):
+        paused = "399: condition met: stop  when time > 9.4e-08\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+        mid_step = "399: condition met: stop  when time > 9.4e-08\ndoAnalyses: Too many iterations without convergence\n"
+        self.assertTrue(overload.stopped_at_check(paused))
+        self.assertTrue(overload.stopped_at_check(mid_step))
+        self.assertFalse(overload.stopped_at_check("doAnalyses: Too many iterations without convergence\n"))
+        self.assertFalse(overload.stopped_at_check("No. of Data Rows : 814\n"))
+        self.assertFalse(overload.stopped_at_check(""))
+
     def test_broken_deck_fails(self):
         transient = overload.Transient(self.folder, "broken", RC_DECK.replace("C1 b 0 1n", "X1 b 0 nosuchcell"),
                                        10e-9, 9e-6)
