@@ -76,16 +76,19 @@ def tone_deck(frequency, word, high_gain, code, saves):
 ERROR_LINE = re.compile(r"\s*(Error|.*Timestep too small|.*singular matrix|.*simulation interrupted)", re.I)
 
 
-def stopped_at_check(output):
-    """True when ngspice's output for one run or resume ends at the stop condition.
+def stop_kind(output):
+    """How ngspice's output for one run or resume ended: 'pause', 'mid_step' or None.
 
-    A stop that falls while a step is still being solved is reported as an iteration limit rather
-    than a pause. The run is intact, and the next resume solves that step again.
+    A stop that falls while a step is still being solved is reported as an iteration limit
+    rather than a pause. The points written so far are sound, but ngspice has ended the run
+    with an error, so it is started again rather than resumed.
     """
     if re.search(r"pause requested", output):
-        return True
-    return bool(re.search(r"condition met: stop", output)
-                and re.search(r"doAnalyses: Too many iterations without convergence", output))
+        return "pause"
+    if re.search(r"condition met: stop", output) and re.search(
+            r"doAnalyses: Too many iterations without convergence", output):
+        return "mid_step"
+    return None
 
 
 class Transient:
@@ -98,6 +101,7 @@ class Transient:
         self.length = length
         self.count = 0
         self.started = False
+        self.resumable = True
         self.log = []
         deck = os.path.join(folder, name + ".sp")
         with open(deck, "w") as handle:
@@ -142,6 +146,8 @@ class Transient:
         self.command("delete all")
         self.command("stop when time > %.9g" % stop)
         if self.started:
+            if not self.resumable:
+                raise DeckError("%s: the last stop fell inside a step, so the run cannot be resumed" % self.name)
             output = self.command("resume")
         else:
             self.command("set filetype=binary")
@@ -152,13 +158,14 @@ class Transient:
             except DeckError:
                 self.close()
                 raise
-        paused = stopped_at_check(output)
+        kind = stop_kind(output)
         errors = [line for line in output.splitlines() if ERROR_LINE.match(line)
-                  and not (paused and "simulation interrupted" in line)]
-        if errors or not paused:
+                  and not (kind and "simulation interrupted" in line)]
+        if errors or not kind:
             self.close()
             raise DeckError("%s: ngspice failed at %g s: %s" % (
                 self.name, stop, "; ".join(errors[:3]) or "the run ended before its stop"))
+        self.resumable = kind == "pause"
         self.command("write %s" % raw)
 
     def write_log(self):
@@ -184,11 +191,18 @@ def settled_run(transistors, saves, frequency, label, word, high_gain, code):
     text = "%s\n.include %s\n.include %s\n%s.end\n" % (deck, header, netlist,
                                                        tone_deck(frequency, word, high_gain, code, saves))
     # The transient's own end lies a period beyond the last check, so every check ends in a pause
-    transient = Transient(folder, deck, text, 1 / (frequency * POINTS_PER_PERIOD), (LONGEST_PERIODS + 1) / frequency)
+    def start():
+        return Transient(folder, deck, text, 1 / (frequency * POINTS_PER_PERIOD), (LONGEST_PERIODS + 1) / frequency)
+
+    transient = start()
     raw = os.path.join(folder, deck + ".raw")
     periods = FIRST_PERIODS
     try:
         while True:
+            # A run that cannot be resumed is started again and taken straight to the next check
+            if not transient.resumable:
+                transient.close()
+                transient = start()
             transient.run_to(periods / frequency, raw)
             plot = rawfile.select(rawfile.read(raw), "tran", raw)
             time, envelope = stress.envelope(transistors, plot, deck)

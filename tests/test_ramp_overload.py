@@ -227,11 +227,22 @@ class TransientTest(unittest.TestCase):
     def test_stop_outputs(self):
         paused = "399: condition met: stop  when time > 9.4e-08\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
         mid_step = "399: condition met: stop  when time > 9.4e-08\ndoAnalyses: Too many iterations without convergence\n"
-        self.assertTrue(overload.stopped_at_check(paused))
-        self.assertTrue(overload.stopped_at_check(mid_step))
-        self.assertFalse(overload.stopped_at_check("doAnalyses: Too many iterations without convergence\n"))
-        self.assertFalse(overload.stopped_at_check("No. of Data Rows : 814\n"))
-        self.assertFalse(overload.stopped_at_check(""))
+        self.assertEqual(overload.stop_kind(paused), "pause")
+        self.assertEqual(overload.stop_kind(mid_step), "mid_step")
+        self.assertIsNone(overload.stop_kind("doAnalyses: Too many iterations without convergence\n"))
+        self.assertIsNone(overload.stop_kind("No. of Data Rows : 814\n"))
+        self.assertIsNone(overload.stop_kind(""))
+
+    def test_resume_refused_after_a_mid_step_stop(self):
+        transient = overload.Transient(self.folder, "rc", RC_DECK, 10e-9, 9e-6)
+        try:
+            transient.run_to(2e-6, os.path.join(self.folder, "first.raw"))
+            self.assertTrue(transient.resumable)
+            transient.resumable = False
+            with self.assertRaisesRegex(DeckError, "cannot be resumed"):
+                transient.run_to(4e-6, os.path.join(self.folder, "second.raw"))
+        finally:
+            transient.close()
 
     def test_broken_deck_fails(self):
         transient = overload.Transient(self.folder, "broken", RC_DECK.replace("C1 b 0 1n", "X1 b 0 nosuchcell"),
