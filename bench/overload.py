@@ -27,11 +27,12 @@ POINTS_PER_PERIOD = 50
 
 # SETTLING
 # Bootstrapped gates and the bias nodes settle over tens of nanoseconds after the tone starts,
-# so a run is lengthened until the peak stress of its last period is within 1 mV of the one
-# before. A run still moving at the longest length fails.
+# so a run is lengthened until the peak stress of its last period, in every block, is within
+# 1 mV of the one before. A run still moving at the longest length fails.
 FIRST_PERIODS = 16
 LONGEST_PERIODS = 128
 SETTLED_V = 1e-3
+# OVERLOAD_WORKERS sets fewer parallel runs on a shared machine
 WORKERS = int(os.environ.get("OVERLOAD_WORKERS", "3"))
 # LNA1's devices see VDD/2 plus the pin excursion, so they get a figure of their own
 FIRST_STAGE = "xdut.xlna1"

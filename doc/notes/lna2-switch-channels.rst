@@ -27,8 +27,8 @@ attenuator's ladder nodes are held.
 - The low-gain string has its own six segment lines (SEGL, six more level shifters at the top
   level) and a cut switch at each end, driven by MODE. The cut switches' bootstrap capacitors
   and wells are on the stage side.
-- The island between the cut switches sits on the quarter point through 50 kohm at each end,
-  so it has a resistive DC path in every mode.
+- The island between the cut switches is held on the coupled end beside it through 150 kohm
+  at each end, so it has a resistive DC path in every mode (see the island current below).
 - In high-gain mode the logic holds SEGL at one fixed word (every segment switch off), so the
   cut island is never kicked while the search runs.
 - A 10 kohm resistor runs straight from each stage output to its input, outside the coupled
@@ -40,6 +40,64 @@ The hold time constant is about 100 ns (20 kohm at each end against 10 pF), shor
 Every bootstrapped gate is fed through 100 kohm and tied to its stage-side terminal by a 0.3 pF
 MIM, about 30 ns, where the first circuit had 5 ns. The gate then lags its channel by under 4 %
 at 170 MHz instead of 18 %, and it still settles within the nine-cycle wait of the search.
+
+Island current at 0 dBm
+-----------------------
+
+A cut switch's gate follows its stage-side terminal, so in high-gain mode an open cut switch
+sees the whole swing of A (or B) between its gate and the quiet island. At 0 dBm and fast_hot
+the lower networks' A swings from -0.15 to 1.57 V, and the cut switch turns on at the top of
+each cycle and pumps the island up. With the island held on VQ1 through 50 kohm, the island sat
+0.21 V above VQ1 and drew about 4 uA out of A, which its 20 kohm hold had to supply. The
+segment channels then sat 0.08 V below VQ1 while their gates stayed on VQ3, and the peak
+``|Vgs|`` of the ON segment switches kept rising for hundreds of nanoseconds as the island
+charged.
+
+Holding the island on A and B instead closes that current inside the network, so A keeps its
+DC level. 150 kohm at each end bridges the high-gain string with 300 kohm, which is under 1 %
+of its largest resistance (trim 15).
+
+The attempts, each the overload bench's deck for one state (170 MHz, trim 0, attenuator code
+5, fast_hot, 32 periods), run alone on the schematic with the attenuator extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Island hold
+     - Worst device
+     - Last period
+     - Peak growth per period
+   * - 50 kohm to VQ (before)
+     - xflp.xs5 ``|Vgs|``
+     - 1.8965 V (1.9228 V after 64 periods)
+     - 1.6 mV
+   * - 50 kohm to VQ, cut-switch gates tied to both terminals (0.15 pF each)
+     - xfln.xs5 ``|Vgs|``
+     - 1.8837 V
+     - 0.8 mV
+   * - 500 kohm to VQ
+     - xfln.xs5 ``|Vgs|``
+     - 1.8858 V
+     - 0.4 mV
+   * - 50 kohm to A and B
+     - xfln.xs5 ``|Vgs|``
+     - 1.8735 V
+     - under 0.1 mV
+   * - 150 kohm to A and B (kept)
+     - xfln.xs5 ``|Vgs|``
+     - 1.8803 V
+     - none
+
+The rest of the ON-switch stress is the drop across the switch itself. Each gate follows the
+terminal on the A side of its segment, while the terminal on the B side is lower by the
+feedback current times the switch resistance in parallel with its segment. At trim 0 the
+string carries some 1.8 mA at 0 dBm, which puts 0.137 V across xs5 (80 ohm next to the
+longest segment) and 0.078 V across xs1. The gates and channels otherwise sit VQ3 - VQ1 apart
+(1.68 V at fast_hot with the ladder loaded). A gate tied to both terminals would halve the
+drop, but its two capacitors put some 75 fF across every open segment, which at 600 MHz
+would shorten the longest segment by roughly 5 % (a hand estimate) and move the trim table. Wider switches in the
+upper two segments, with their segment resistors and the base resistor changed so that every
+word keeps its resistance, are the next step.
 
 The bypass resistor
 -------------------

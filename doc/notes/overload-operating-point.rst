@@ -1,13 +1,44 @@
 Overload bench at slow_cold
 ===========================
 
-In the run of ``.ci/run`` on this tree the overload bench stopped at slow_cold on its sixth
-state (170 MHz, trim 8, attenuator code 5): the transient's operating point failed, and the
-bench refuses a transient that would start from a guess. The five states before it give LNA1
-at 1.778 V at most. The same state at code 0 and every state at tt and fast_hot found their
-operating points, and the ramp bench, which starts from 0 V, runs code 5 at slow_cold.
+In the run of ``.ci/run`` on the tree before the whole-circuit transients were moved to KLU,
+the overload bench stopped at slow_cold on its sixth state (170 MHz, trim 8, attenuator code
+5). The transient's operating point failed, and the bench refuses a transient that would start
+from a guess. The five states before it gave LNA1 at 1.778 V at most.
 
-The cause has not been traced yet. Code 5 closes the attenuator's last tap and opens the
-others, and at ss and -40 C the drawn level shifters and the LNA2 switches have the least
-leakage to settle their floating nodes, which an operating point without a history can leave
-undefined. stress_0dbm and lna1_stress_0dbm stand in signoff/pending until the state runs.
+Cause
+-----
+
+We reran that state's deck at slow_cold (schematic, attenuator extracted) with the Sparse
+solver and stopped it after its operating point. Dynamic gmin stepping, true gmin stepping and
+source stepping all failed. A plain ``op`` of the same circuit converged, so the state has a
+solution, but a poorly conditioned one. To find the nodes behind it we compared two converged
+operating points taken with gmin at 1e-12 and 1e-9 S:
+
+- The FOOT and FOOTB nodes of every level shifter (the node between MN1 and the cascode MN2
+  in each pull-down leg) moved from 1.154 to 0.986 V. In the leg that is off, MN1 has no gate
+  drive and MN2 is cut off once FOOT rises to about VMID less a threshold, so the node is held
+  only by subthreshold leakage. At ss and -40 C that conductance lies below gmin, which means
+  the node has no DC path that the simulator can see.
+- The comparator's SR latch (Q, QB, CMPOUT) landed in either state. With CMPCLK low the latch
+  is bistable, which is a proper state and not a missing path.
+- No node of LNA1 or LNA2 moved by more than 1.3 mV.
+
+A 1 pS resistor from each of the 38 FOOT and FOOTB nodes to ground made the failing state
+converge with Sparse, and so did the attenuator's 12 or the other 26 alone. The same resistors
+on the 22 comparator nodes did not help.
+
+Status
+------
+
+With KLU, which the whole-circuit transients now use, the transient operating point converges
+in every state of the overload bench at tt, slow_cold, fast_hot and at ss, -40 C, 3.45 V (12
+states at each, one short transient per state, schematic with the attenuator extracted). The
+overload bench then ran to its end at slow_cold: 1.752 V for the whole circuit and for LNA1
+(MN4N ``|Vds|``, 170 MHz, trim 15, code 0), schematic with the attenuator extracted.
+
+That result depends on the solver's pivoting, not on the circuit. The fix that belongs in the
+circuit is a DC path for FOOT and FOOTB in bluvane_lvlshift, for example a long res_high_po
+from FOOT to VSS or a leaker that pulls FOOT to VSS whenever the leg is off, sized so that the
+leg still pulls its latch node down at ss and -40 C. Both the schematic shifter and the drawn
+copy in the attenuator need it.
