@@ -25,9 +25,9 @@ while the period peaks of the stress agree within 0.5 mV and the worst stress is
 
 When a stop falls while a step is still being solved, ngspice ends the run with "Too many
 iterations without convergence" instead of a pause. At slow_cold this happened in 12 of the
-36 states, each time at the first check, and all 12 settled there. The points written up to the stop are
-sound and are judged. If the state needs a longer run, it is started again and taken straight
-to the next check.
+36 states, each time at the first check, and all 12 settled there. The points written up to
+the stop are sound and are judged. If the state needs a longer run, it is started again and
+taken straight to the next check.
 
 Settling by block
 -----------------
