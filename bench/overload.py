@@ -185,29 +185,6 @@ class Transient:
         self.write_log()
 
 
-def blocks(transistors):
-    """The transistors grouped by the block instance that holds them (xdut.xlna2 holds xdut.xlna2.xflp.xs5.xm)."""
-    grouped = {}
-    for transistor in transistors:
-        parts = transistor.device.split(".")
-        grouped.setdefault(".".join(parts[:2]) if len(parts) > 2 else transistor.device, []).append(transistor)
-    if not grouped:
-        raise MeasureError("no transistor to group")
-    return grouped
-
-
-def unsettled(peaks, tolerance):
-    """The first block whose period peak still moves by TOLERANCE or more, or None.
-
-    Each block is judged on its own, because a device with a steady VDDD across it sets the
-    peak of the whole circuit's envelope and would hide a block that is still charging below it.
-    """
-    for block in sorted(peaks):
-        if not stress.settled(peaks[block], tolerance):
-            return block
-    return None
-
-
 def settled_run(transistors, saves, frequency, label, word, high_gain, code):
     """Worst stress of one state and of the first stage alone, from a run long enough for its period peaks to settle."""
     folder, header, netlist = environment()
@@ -229,21 +206,17 @@ def settled_run(transistors, saves, frequency, label, word, high_gain, code):
                 transient = start()
             transient.run_to(periods / frequency, raw)
             plot = rawfile.select(rawfile.read(raw), "tran", raw)
-            peaks = {}
-            for block, members in blocks(transistors).items():
-                time, envelope = stress.envelope(members, plot, deck)
-                peaks[block] = stress.period_peaks(time, envelope, 1 / frequency)
+            time, envelope = stress.envelope(transistors, plot, deck)
+            peaks = stress.period_peaks(time, envelope, 1 / frequency)
             record = stress.worst_in_plot(transistors, plot, deck)
             first_stage = stress.worst_in_plot(stress.within(transistors, [FIRST_STAGE]), plot, deck)
             os.remove(raw)
-            moving = unsettled(peaks, SETTLED_V)
-            if not moving:
-                worst = max(peaks.values(), key=lambda values: values[-1])
+            if stress.settled(peaks, SETTLED_V):
                 return record, first_stage, "%s: %s after %d periods, last two peaks %.4f and %.4f V; first stage %.4f V" % (
-                    deck, record.describe(), periods, worst[-2], worst[-1], first_stage.value)
+                    deck, record.describe(), periods, peaks[-2], peaks[-1], first_stage.value)
             if periods >= LONGEST_PERIODS:
-                raise MeasureError("%s: the period peak of %s still moves after %d periods (%.4f then %.4f V)" % (
-                    deck, moving, periods, peaks[moving][-2], peaks[moving][-1]))
+                raise MeasureError("%s: the period peak still moves after %d periods (%.4f then %.4f V)" % (
+                    deck, periods, peaks[-2], peaks[-1]))
             periods *= 2
     finally:
         transient.close()

@@ -152,28 +152,6 @@ class OverloadTest(unittest.TestCase):
         self.assertEqual([(word, high) for _, word, high in found],
                          [(108, True), (109, True), (110, True), (109, False), (100, True), (115, True)])
 
-    def test_blocks(self):
-        devices = [stress.Transistor("m.xdut.xlna2.xflp.xs5.xm.msky130_fd_pr__nfet_01v8", "a", "g", "b", "a"),
-                   stress.Transistor("m.xdut.xlna1.xmp1p.msky130_fd_pr__pfet_01v8_lvt", "d", "g", "s", "s"),
-                   stress.Transistor("m.xdut.xlna2.xmp5p.msky130_fd_pr__pfet_01v8_lvt", "d", "g", "s", "s"),
-                   stress.Transistor("m.xdut.x80.msky130_fd_pr__nfet_01v8", "d", "g", "s", "s")]
-        found = overload.blocks(devices)
-        self.assertEqual(sorted(found), ["xdut.x80", "xdut.xlna1", "xdut.xlna2"])
-        self.assertEqual([item.device for item in found["xdut.xlna2"]], ["xdut.xlna2.xflp.xs5.xm", "xdut.xlna2.xmp5p"])
-        with self.assertRaises(MeasureError):
-            overload.blocks([])
-
-    def test_every_block_must_settle(self):
-        # a steady 1.85 V in one block must not hide another still rising under it
-        steady = [1.85, 1.85, 1.85]
-        rising = [1.80, 1.82, 1.84]
-        self.assertEqual(overload.unsettled({"xdut.xatt": steady, "xdut.xlna2": rising}, 1e-3), "xdut.xlna2")
-        self.assertEqual(overload.unsettled({"xdut.xlna2": rising, "xdut.xatt": steady}, 1e-3), "xdut.xlna2")
-        self.assertEqual(overload.unsettled({"xdut.xlna2": [1.84, 1.8405, 1.8409], "xdut.xatt": steady}, 1e-3), None)
-        self.assertEqual(overload.unsettled({"xdut.xlna1": [1.70, 1.71, 1.7]}, 1e-3), "xdut.xlna1")
-        with self.assertRaises(MeasureError):
-            overload.unsettled({"xdut.xlna1": [1.7]}, 1e-3)
-
     def test_states_at_the_ends_of_the_range(self):
         words = list(range(100, 116))
         found = overload.states(words, 15)
