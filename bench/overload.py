@@ -27,8 +27,8 @@ POINTS_PER_PERIOD = 50
 
 # SETTLING
 # Bootstrapped gates and the bias nodes settle over tens of nanoseconds after the tone starts,
-# so a run is lengthened until the peak stress of its last period, in every block, is within
-# 1 mV of the one before. A run still moving at the longest length fails.
+# so a run is lengthened until the peak stress of its last period is within 1 mV of the one
+# before. A run still moving at the longest length fails.
 FIRST_PERIODS = 16
 LONGEST_PERIODS = 128
 SETTLED_V = 1e-3
