@@ -33,12 +33,19 @@ Settling by block
 -----------------
 
 At fast_hot the level shifters and the comparator hold VDDD (1.85 V) across some of their
-devices all the time, and at slow_cold 1.75 V. That steady value set the peak of the whole
-circuit's envelope in every state, so the check passed at 16 periods even while a block below
-it was still charging. The check is now made on each block's own envelope (the instances
-directly under the circuit, such as LNA1, LNA2, the attenuator and each level shifter), and a
-state settles only when every block has. This adds periods where a block is still moving and
-never removes any.
+devices all the time, and at slow_cold 1.75 V. That steady value sets the peak of the whole
+circuit's envelope in almost every state, so the check passes at 16 periods even while a
+block below it is still charging. A block creeping up from under that floor to the 1.89 V
+limit would be missed.
+
+We tried judging each block's own envelope (the instances directly under the circuit, such
+as LNA1, LNA2, the attenuator and each level shifter) and letting a state end only when every
+block had settled. At fast_hot the bench ran to its end with the same worst figures as under
+the whole-circuit rule, and at slow_cold it ran to its end too. At tt it stopped on 600 MHz, trim 15, code 0, because the output detector's peak
+still fell by 3.5 mV a period after 128 periods (1.4775 then 1.4740 V), far below any limit.
+The bench therefore keeps the whole-circuit rule. A rule that judges only blocks whose peak
+grows, or only blocks within some margin of the limit, would close the gap without failing on
+the detector, and has not been tried.
 
 Results
 -------
@@ -67,6 +74,6 @@ runs.
      - 14 at 32, 1 at 128
      - 912 (1248)
 
-Settling by block costs 2.5 minutes at fast_hot, and the staged runs save 18 % of the
-simulated periods at fast_hot and 27 % at slow_cold under that rule. The stress figures of the two fast_hot runs are the same
-(1.881 V for the whole circuit, 1.673 V for LNA1).
+Settling by block cost 2.5 minutes at fast_hot, and the staged runs saved 18 % of the
+simulated periods at fast_hot and 27 % at slow_cold under that rule. The stress figures of the
+two fast_hot runs are the same (1.881 V for the whole circuit, 1.673 V for LNA1).

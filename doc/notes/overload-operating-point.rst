@@ -35,7 +35,9 @@ With KLU, which the whole-circuit transients now use, the transient operating po
 in every state of the overload bench at tt, slow_cold, fast_hot and at ss, -40 C, 3.45 V (12
 states at each, one short transient per state, schematic with the attenuator extracted). The
 overload bench then ran to its end at slow_cold: 1.752 V for the whole circuit and for LNA1
-(MN4N ``|Vds|``, 170 MHz, trim 15, code 0), schematic with the attenuator extracted.
+(MN4N ``|Vds|``, 170 MHz, trim 15, code 0), schematic with the attenuator extracted, with
+every block's peak required to settle (a stricter rule than the bench's own, see the note on
+the bench's run time).
 
 That result depends on the solver's pivoting, not on the circuit. The fix that belongs in the
 circuit is a DC path for FOOT and FOOTB in bluvane_lvlshift, for example a long res_high_po
