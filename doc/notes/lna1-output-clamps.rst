@@ -93,6 +93,12 @@ code 0, ss, -40 C, 3.45 V, 32 periods) run alone on the schematic:
      - 0.164 V
      - 1.8300 V
 
+The overload bench now gives LNA1 1.673 V at fast_hot (MP1P ``|Vds|``), 1.682 V at tt and
+1.752 V at slow_cold (MN4N ``|Vds|``), where it gave 1.787 and 1.774 V before and stopped at
+slow_cold. At ss, -40 C and 3.45 V it gives 1.835 V (MN4N ``|Vds|``, 170 MHz, trim 15) over
+the 24 states at 170 and 600 MHz that were run, with the stricter per-block settling rule
+then tried on the bench. All from the schematic with the attenuator extracted.
+
 The onset resistor scales with the replica current, so the onset is 0.185 V inside VMID at tt
 and 0.232 V at fast_hot (operating point at trim 8, attenuator code 0). No capacitance is added to the
 outputs.

@@ -88,6 +88,14 @@ The attempts, each the overload bench's deck for one state (170 MHz, trim 0, att
      - 1.8803 V
      - none
 
+With the kept holds the overload bench gives 1.881 V at fast_hot (xfln.xs5 ``|Vgs|``, 170 MHz,
+trim 0, code 5, settled after 32 periods where it took 64 before) and 1.807 V at tt, the same
+device. At ss, -40 C and 3.45 V the same switch reads 1.868 V over the 24 states at 170 and
+600 MHz that were run (the run, under the stricter per-block settling rule then tried, was
+stopped before 860 MHz). All from the schematic with the
+attenuator extracted. That meets the 1.89 V limit at every corner run, but not the 1.85 V aimed
+at.
+
 The rest of the ON-switch stress is the drop across the switch itself. Each gate follows the
 terminal on the A side of its segment, while the terminal on the B side is lower by the
 feedback current times the switch resistance in parallel with its segment. At trim 0 the
