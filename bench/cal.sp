@@ -25,8 +25,10 @@ RRN REFNS REFN 50
 
 * CLOCK, RESET AND START
 VCLK CLK 0 pulse(0 {vddd} 12.5n 0.5n 0.5n 12n 25n)
-* Trim 8 is held from reset until the start at 300 ns, so the gain before the search is read
-* in a settled window.
+* Trim 8 is held from reset until the first comparator clock, about 310 ns after the start at
+* 300 ns, and the gain before the search is read in the 30 periods before that clock. The gain
+* still creeps up by about 0.04 dB after it, which an earlier start would add to the first
+* decision.
 VRST RST_N 0 pwl(0 0 30n 0 30.5n {vddd})
 VSTART START 0 pwl(0 0 300n 0 300.5n {vddd} 350n {vddd} 350.5n 0)
 VMREQ MODE_REQ 0 {vddd}
@@ -72,14 +74,19 @@ save v(inp) v(inn) v(outp) v(outn) v(refp) v(refn) v(cmpclk) v(cmpout) v(vddd) v
 * Gear integration, because the trapezoidal rule rings on the comparator's stack nodes and
 * adds false overshoot to the stress figure.
 option method=gear
-tran 50p 1600n 0 50p
+* Done comes at about 1463 ns and the final trim is read 150 to 200 ns after it. A 100 ps step
+* moved the detector difference by up to 1.4 mV (0.08 dB) and saved no time.
+tran 50p 1670n 0 50p
 * 0.9 V is mid-rail of VDDD at every corner
 meas tran tstart when v(start)=0.9 rise=1
 meas tran tdone when v(done)=0.9 rise=1
+meas tran tdecide when v(cmpclk)=0.9 rise=1
+let first_decision_ns = tdecide*1e9
+echo "first_decision_ns = $&first_decision_ns"
 let cycles = (tdone - tstart)/25n
 echo "cycles = $&cycles"
 let trim = (v(trim0) gt 0.9) + 2*(v(trim1) gt 0.9) + 4*(v(trim2) gt 0.9) + 8*(v(trim3) gt 0.9)
-meas tran trim_code find trim at=1590n
+meas tran trim_code find trim at=1660n
 echo "trim_code = $&trim_code"
 let done_ns = tdone*1e9
 echo "done_ns = $&done_ns"

@@ -6,7 +6,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "common"))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
 from deck import DeckError, fail, run  # noqa: E402
-from top import circuit, state, trim_gains, trim_table  # noqa: E402
+from top import circuit, state, trim_table  # noqa: E402
 import iip3  # noqa: E402
 import trimsearch  # noqa: E402
 from report import MeasureError  # noqa: E402
@@ -55,7 +55,7 @@ def intercept(name, word, high_gain, levels):
 def main():
     try:
         words = trim_table()
-        calibrated = trimsearch.calibrated_code(trim_gains(words, True))
+        calibrated = trimsearch.circuit_code(words)
         codes = trimsearch.judged_codes(calibrated)
         # The low-gain run feeds a stretch row only; it runs beside the high-gain ones so that
         # it adds no time of its own.

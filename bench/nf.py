@@ -5,7 +5,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "common"))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
 from deck import DeckError, fail, run  # noqa: E402
-from top import circuit, state, trim_gains, trim_table  # noqa: E402
+from top import circuit, state, trim_table  # noqa: E402
 import nf  # noqa: E402
 import trimsearch  # noqa: E402
 from report import MeasureError  # noqa: E402
@@ -15,7 +15,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", "")
     try:
         words = trim_table()
-        calibrated = trimsearch.calibrated_code(trim_gains(words, True))
+        calibrated = trimsearch.circuit_code(words)
         codes = trimsearch.judged_codes(calibrated)
         # one floating generator so that inoise is referred to the whole 75 ohm source
         body = [circuit(vddd="{vddd}"), "VGEN GP GN dc 0 ac 1\n", state(words[calibrated], True, 0),

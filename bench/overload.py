@@ -7,7 +7,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "common"))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
 from deck import DeckError, fail, run  # noqa: E402
-from top import circuit, state, trim_gains, trim_table  # noqa: E402
+from top import circuit, state, trim_table  # noqa: E402
 import rawfile  # noqa: E402
 import stress  # noqa: E402
 import trimsearch  # noqa: E402
@@ -95,7 +95,7 @@ def settled_run(transistors, saves, frequency, label, word, high_gain, code):
 def main():
     try:
         words = trim_table()
-        calibrated = trimsearch.calibrated_code(trim_gains(words, True, name="overload_trim"))
+        calibrated = trimsearch.circuit_code(words, name="overload_trim")
         print("calibrated trim code %d" % calibrated, file=sys.stderr)
         transistors = listing("overload_devices", circuit(vddd="{vddd}") + "VGP GP SC 0\nVGN SC GN 0\n"
                               + state(words[calibrated], True, 0))
