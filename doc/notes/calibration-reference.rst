@@ -4,113 +4,159 @@ Reference tone and the input match
 The calibration bench drives REFP and REFN from sources of their own, 100 mV a side through
 50 ohm, which is ten times the pilot's amplitude across matched pins (40 mV from the generator,
 20 mV peak differential). Nothing in the bench senses the pins, so the calibration sees the
-input match as a tester will. The search's threshold then lies at
+input match as a tester will. The comparator turns where the output detector's drive equals the
+reference detector's, so the search's threshold lies at
 
-    20 dB + 20 log10(0.5 / k) + skew
+    20 dB + 20 log10(0.5 / k) + skew + chain balance
 
-where k is the share of the generator voltage that reaches the pins and the skew is the output
-detector's, and the search ends up to one step below that threshold.
+where k is the share of the generator voltage that reaches the pins, the skew is the output
+detector's and the chain balance is what the detectors and comparator add. The search ends at
+the highest code whose gain lies under the threshold, up to one step below it.
 
-The first skew was 0.25 dB, half a step, for a reference that copied the pins. The match error
-was expected to be one-sided, with k from 0.487 to 0.491 (a mean of 0.19 dB to take out of the
-skew). The cal bench measured otherwise:
+Match error
+-----------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - k
-     - 20 log10(0.5 / k)
-   * - tt
-     - 0.484
-     - +0.28 dB
-   * - slow_cold
-     - 0.543
-     - -0.71 dB
-   * - fast_hot
-     - 0.491
-     - +0.15 dB
-
-These come from the pins' 600 MHz amplitude in the cal bench (schematic, 180 to 295 ns, trim
-8). At slow_cold the first stage's input impedance is higher, so the pins carry more than half
-of the generator voltage. With a skew of 0.06 dB (0.25 dB less 0.19 dB) the threshold at
-slow_cold was 19.35 dB and the search stopped at trim 8 with 18.93 dB, below the specification's
-19 dB (cal bench, slow_cold, schematic). tt ended at trim 8 with 19.91 dB and fast_hot at
-trim 13 with 19.75 dB.
-
-The skew now takes out the mean of the three measured match errors (-0.09 dB) instead, so it is
-0.34 dB. The match error still spreads by 1.0 dB over the corners, which takes most of the
-calibrated gain's budget of 1 dB on its own. It is set by the first stage's input impedance,
-and only a flatter input match over temperature and process can narrow it.
+k comes from the pins' 600 MHz amplitude in the cal bench. It moves a little with the trim code,
+because LNA2 loads LNA1, most at fast_hot.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Skew 0.06 dB
-     - Skew 0.34 dB
+     - k at trim 8
+     - k at the calibrated code
+     - 20 log10(0.5 / k) at the calibrated code
    * - tt
-     - 19.912 dB (trim 8)
-     - 20.504 dB (trim 9)
+     - 0.4707
+     - 0.4687 (trim 7)
+     - +0.56 dB
    * - slow_cold
-     - 18.930 dB (trim 8)
-     - 19.596 dB (trim 9)
+     - 0.5326
+     - 0.5300 (trim 6)
+     - -0.51 dB
    * - fast_hot
-     - 19.750 dB (trim 13)
-     - 20.169 dB (trim 14)
+     - 0.4766
+     - 0.4886 (trim 13)
+     - +0.20 dB
 
-All from the cal bench on the schematic, reference phase 0 degrees. Five of the eight mismatch
-samples at tt were run with the 0.34 dB skew and ended at trim 8 or 9, from 19.916 to
-20.537 dB.
+These are from the cal bench on the schematic with the attenuator extracted, in the 50 ns before
+each comparator clock. At slow_cold the first stage's input impedance is higher, so the pins
+carry more than half of the generator voltage. The earlier circuit had k of 0.484, 0.543 and
+0.491 at trim 8, so the match error has moved by about +0.25 dB at every corner since the
+0.34 dB skew was set from it.
 
-Reference phase
----------------
+Skew
+----
 
-The reference tone's phase is a bench parameter (``refphase``, in degrees). The detectors see
-only amplitudes. At tt with the 0.34 dB skew, 0, 45 and 90 degrees all ended at trim 9 with
-20.504 dB, so the spread is under 0.001 dB (cal bench, schematic).
+The skew centres the search's last step on 20 dB, so it is half a step less the mean match error
+at the codes that the search reaches. That mean is +0.05 to +0.08 dB, depending on which code
+fast_hot ends at, and the skew is 0.20 dB (the output detector's coupling cap 10.95 um square
+against 12 um). The offset bench reads a balance of 0.19 dB with it at tt, a chain balance of
+-0.01 dB (offset bench, tt, schematic).
 
-Gain before the search
-----------------------
-
-Trim 8 is held from reset until the start at 300 ns, and the gain before the search is read
-over whole periods from 180 to 295 ns. The earlier window from 20 to 58 ns spanned the release
-of reset and read 17.08 dB at fast_hot against 17.92 dB from AC. The outputs' DC level settles
-with a time constant of about 100 ns after the logic's outputs take their reset values, and the
-gain over 20 ns windows still rose by 0.003 dB per window at 300 ns (cal bench, slow_cold,
-schematic).
+The match error spreads by 1.07 dB between tt and slow_cold. With steps of about 0.45 dB in
+transient, that leaves about 0.25 dB of margin on each side of the range at those corners for
+any offset that moves the search by one code. The closest decisions at the three corners are
+those below (cal bench, schematic, detector difference 0.5 ns before the comparator clock, about
+16.5 mV/dB).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Before the search (cal bench)
-     - AC at trim 8 (trim bench)
-     - Gap
+     - Closest decision
+     - Detector difference
+     - Margin
+     - Gain if the decision flips
    * - tt
-     - 19.919 dB
-     - 20.059 dB
-     - 0.14 dB
+     - trim 8 cleared
+     - +1.6 mV
+     - 0.10 dB
+     - 20.89 dB (trim 8)
    * - slow_cold
-     - 18.931 dB
-     - 19.171 dB
-     - 0.24 dB
+     - trim 6 kept
+     - -2.5 mV
+     - 0.15 dB
+     - about 19.06 dB (trim 5)
    * - fast_hot
-     - 17.703 dB
-     - 17.887 dB
-     - 0.18 dB
+     - trim 14 cleared
+     - +2.1 mV
+     - 0.12 dB
+     - 20.55 dB (trim 14)
 
-The gap at slow_cold is over 0.2 dB and is not a settling error, because the gain at trim 8
-after the search (18.930 dB, 1.5 us) equals the one before it. In the transient the outputs'
-DC level stays 30 to 60 mV above VQ1 through the whole run, while the AC operating point has
-them at VQ1 (0.7875 V at slow_cold).
+A flip there stays inside the specification's 19 to 21 dB, by 0.11 dB at tt and about 0.06 dB
+at slow_cold. The chain's offset under mismatch is 0.095 dB (1 sigma), so one code either way
+is expected, and two codes are not. A flatter input match over temperature and process is what
+would widen the margin.
+
+Results
+-------
+
+.. list-table:: Calibrated gain, pilot 40 mV, reference phase 0 degrees
+   :header-rows: 1
+
+   * - Corner
+     - Skew 0.34 dB, read 50 ns after done
+     - Skew 0.34 dB, settled
+     - Skew 0.20 dB, read 150 ns after done
+   * - tt
+     - 20.937 dB (trim 8)
+     - 20.89 dB
+     - 20.446 dB (trim 7)
+   * - slow_cold
+     - 19.993 dB (trim 6)
+     - 19.545 dB
+     - 19.551 dB (trim 6)
+   * - fast_hot
+     - 20.55 dB (trim 14)
+     - 20.548 dB
+     - 20.112 dB (trim 13)
+
+All from the cal bench on the schematic with the attenuator extracted. The settled column is
+read from the same runs as the first, where the final code had held for 150 ns or more (see the
+note on calibration timing).
+
+Pilot level and reference phase
+-------------------------------
+
+The pilot and the reference scale together (``pilot``), and the reference phase is a bench
+parameter (``refphase``, in degrees). The detectors see only amplitudes.
+
+.. list-table:: Calibrated gain at tt, skew 0.20 dB
+   :header-rows: 1
+
+   * - Pilot
+     - Reference phase
+     - Trim
+     - Calibrated gain
+   * - 30 mV
+     - 0 degrees
+     - 7
+     - 20.478 dB
+   * - 40 mV
+     - 0 degrees
+     - 7
+     - 20.446 dB
+   * - 55 mV
+     - 0 degrees
+     - 8
+     - 20.808 dB
+   * - 40 mV
+     - 90 degrees
+     - 7
+     - 20.446 dB
+
+Each is a cal bench run at tt on the schematic with the attenuator extracted, with the parameter
+moved by ``signoff sim --at``. At 55 mV the stages compress a little more, so trim 8 reads
+20.77 dB before the first decision against 20.86 dB at 40 mV, falls under the threshold and is
+kept. The phase changes nothing that the bench prints to the third decimal.
 
 Integration
 -----------
 
-The cal bench integrates with Gear's method, because the trapezoidal rule rang on the
-comparator's stack nodes and raised the stress figure to 1.885 V at fast_hot. The deck that
-signoff wrote for slow_cold, cut to 300 ns and run in ngspice directly, gave 19.10 dB at trim 8
-with Gear at 50 ps, 19.13 dB with Gear at 20 ps and 19.13 dB with the trapezoidal rule at 50 ps,
-so Gear at 50 ps reads about 0.03 dB low. Those direct runs read about 0.17 dB above signoff's
-own run of the same deck, whose start-up settings differ, so only their differences are used.
+The cal bench integrates with Gear's method at a largest step of 50 ps, because the trapezoidal
+rule rang on the comparator's stack nodes and raised the stress figure to 1.885 V at fast_hot.
+A largest step of 100 ps moved the gain over 25 ns windows by up to 0.016 dB and the detector
+difference before the comparator clocks by up to 1.4 mV (0.08 dB), and the run took 587 s for
+1700 ns against 489 s for 1600 ns at 50 ps (cal bench, tt, schematic, with another run beside
+each), so the step stays at 50 ps.

@@ -16,7 +16,7 @@ about 2.2 from the pins to the cell's outputs at 600 MHz (2.17 at tt in the cal 
 the cell draws about 0.65 mA from VDDD at tt, 1.2 mW for each detector.
 
 The two cells are identical. The output detector keeps its skew in its coupling capacitors
-after the gain cell. The skew is 0.34 dB, because the reference tone no longer copies the pins
+after the gain cell. The skew is 0.20 dB, half a step less the mean match error of the pins
 (see the note on the reference tone and the input match).
 
 Results
@@ -80,3 +80,8 @@ the pair's 1.09 mV (1 sigma) over 6.9 mV/dB. The after figures are with the 0.34
 slow_cold and fast_hot the slope is 16.0 mV/dB, the ripple at most 0.042 mV and the settling at
 most 170 ns (envdet bench, schematic). Without mismatch the offset is -0.02 dB at tt and
 slow_cold and 0.075 dB at fast_hot (offset bench, schematic).
+
+With the 0.20 dB skew the slope at balance is 17.2 mV/dB at tt, 16.2 at slow_cold and 16.4 at
+fast_hot, the ripple at most 0.046 mV and the settling at most 169 ns (envdet bench, schematic).
+The chain balance is -0.01 dB at tt and slow_cold and 0.02 dB at fast_hot (offset bench,
+schematic).
