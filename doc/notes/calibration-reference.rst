@@ -116,6 +116,10 @@ All from the cal bench on the schematic with the attenuator extracted. The settl
 read from the same runs as the first, where the final code had held for 150 ns or more (see the
 note on calibration timing).
 
+Under mismatch at tt (the eight fixed-seed samples of the cal_gain_mismatch row, skew 0.20 dB)
+the search ended at MC_SUMMARY (cal bench, tt, schematic). The samples that end at trim 8 are the
+flip of the closest decision in the table above.
+
 Pilot level and reference phase
 -------------------------------
 

@@ -84,4 +84,8 @@ slow_cold and 0.075 dB at fast_hot (offset bench, schematic).
 With the 0.20 dB skew the slope at balance is 17.2 mV/dB at tt, 16.2 at slow_cold and 16.4 at
 fast_hot, the ripple at most 0.046 mV and the settling at most 169 ns (envdet bench, schematic).
 The chain balance is -0.01 dB at tt and slow_cold and 0.02 dB at fast_hot (offset bench,
-schematic).
+schematic). At ss, -40 C and 3.15 V with low resistors and capacitors the slope is 14.6 mV/dB,
+still under the 15 mV/dB of the detector_slope row, and the chain balance 0.05 dB, against
+14.3 mV/dB and 0.108 dB with the 0.34 dB skew (envdet and offset benches at the crossing,
+schematic). The larger coupling cap of the output detector raises its drive a little, but the
+slope there is set by the gain cell, whose gain falls with the low resistors at ss and -40 C.
