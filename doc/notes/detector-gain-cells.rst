@@ -87,5 +87,5 @@ The chain balance is -0.01 dB at tt and slow_cold and 0.02 dB at fast_hot (offse
 schematic). At ss, -40 C and 3.15 V with low resistors and capacitors the slope is 14.6 mV/dB,
 still under the 15 mV/dB of the detector_slope row, and the chain balance 0.05 dB, against
 14.3 mV/dB and 0.108 dB with the 0.34 dB skew (envdet and offset benches at the crossing,
-schematic). The larger coupling cap of the output detector raises its drive a little, but the
-slope there is set by the gain cell, whose gain falls with the low resistors at ss and -40 C.
+schematic). The larger coupling cap of the output detector raised the slope there by
+0.3 mV/dB, which is not enough, and the crossing stays listed.
