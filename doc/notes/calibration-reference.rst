@@ -117,7 +117,8 @@ read from the same runs as the first, where the final code had held for 150 ns o
 note on calibration timing).
 
 Under mismatch at tt (the eight fixed-seed samples of the cal_gain_mismatch row, skew 0.20 dB)
-the search ended at MC_SUMMARY (cal bench, tt, schematic). The samples that end at trim 8 are the
+six samples ended at trim 7 with 20.381 to 20.496 dB and two at trim 8 with 20.861 and
+20.882 dB (cal bench, tt, schematic). The samples that end at trim 8 are the
 flip of the closest decision in the table above.
 
 Pilot level and reference phase

@@ -60,8 +60,15 @@ read 20.60 dB at 200 ns, 20.76 dB at 300 ns, 20.86 dB at the first decision (613
 20.64 dB at tt, 0.34 dB under the AC gain at trim 8, and more than the 0.2 dB that the
 gain_before_trim check allows. That window is replaced by the 30 periods just before the first
 comparator clock, which is both the most settled window at trim 8 and the gain that the first
-decision sees (20.855 dB at tt). The first decision still sees about 0.04 dB less than the
-settled trim 8 at tt and slow_cold, so the start stays at 300 ns.
+decision sees (20.855 dB at tt, 20.404 dB at slow_cold and 18.258 dB at fast_hot). The first
+decision still sees about 0.04 dB less than the settled trim 8 at tt and slow_cold, so the start
+stays at 300 ns.
+
+Against the AC gain at trim 8 (20.98, 20.66 and 18.44 dB from the trim bench, schematic) the
+gap is 0.13 dB at tt, 0.18 dB at fast_hot and 0.26 dB at slow_cold. At slow_cold the settled
+transient gain lies under the AC gain at every code that the run holds long enough (trim 6:
+19.55 dB against 19.74 dB), so that gap is the stages' large-signal gain at the pilot and not a
+window that is read too early, and the FC5 check of 0.2 dB is missed there by 0.06 dB.
 
 Reading the calibrated gain
 ---------------------------
