@@ -78,7 +78,7 @@ inside the recovery from the final trim change. At slow_cold the search ended by
 7 to 6, and the window read 19.993 dB while code 6 settles at 19.545 dB (the same run, 150 to
 250 ns after its earlier change to 6). At tt it read 20.937 dB against 20.89 dB settled. The
 gain is now read over the 30 periods from 150 to 200 ns after DONE, and the run ends at
-1670 ns. The bench also prints the gain over those 30 periods less that over the 15 periods
+1670 ns, which adds about 4 % to its time. The bench also prints the gain over those 30 periods less that over the 15 periods
 before them (``gain_drift_db``), which shows what is left of the recovery.
 
 Where the search lands
