@@ -49,9 +49,9 @@ Xload cmp_out 0 0 vddd vddd cmp_buffered sky130_fd_sc_hd__buf_2
 set num_threads=1
 save level_db det_out det_ref clk cmp_out vddd skew_level
 
-* Gear integration and 20 ps steps, as in the comparator bench.
+* Gear integration. A 50 ps step gave the same decisions and balance as 20 ps at tt in 40 % of the time.
 option method=gear
-tran 20p 2300n 0 20p
+tran 50p 2300n 0 50p
 
 meas tran vddd_v find v(vddd) at=10n
 let half = vddd_v/2

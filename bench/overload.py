@@ -208,15 +208,20 @@ def settled_run(transistors, saves, frequency, label, word, high_gain, code):
             plot = rawfile.select(rawfile.read(raw), "tran", raw)
             time, envelope = stress.envelope(transistors, plot, deck)
             peaks = stress.period_peaks(time, envelope, 1 / frequency)
+            # The rails' steady VDDD across the shifters and the comparator sets the whole
+            # circuit's peak, so a block still charging beneath it is looked for on its own.
+            _, blocks = stress.block_envelopes(transistors, plot, deck)
+            rising = sorted(name for name, values in blocks.items()
+                            if stress.growing(stress.period_peaks(time, values, 1 / frequency), SETTLED_V))
             record = stress.worst_in_plot(transistors, plot, deck)
             first_stage = stress.worst_in_plot(stress.within(transistors, [FIRST_STAGE]), plot, deck)
             os.remove(raw)
-            if stress.settled(peaks, SETTLED_V):
+            if stress.settled(peaks, SETTLED_V) and not rising:
                 return record, first_stage, "%s: %s after %d periods, last two peaks %.4f and %.4f V; first stage %.4f V" % (
                     deck, record.describe(), periods, peaks[-2], peaks[-1], first_stage.value)
             if periods >= LONGEST_PERIODS:
-                raise MeasureError("%s: the period peak still moves after %d periods (%.4f then %.4f V)" % (
-                    deck, periods, peaks[-2], peaks[-1]))
+                raise MeasureError("%s: the period peak still moves after %d periods (%.4f then %.4f V%s)" % (
+                    deck, periods, peaks[-2], peaks[-1], "; still rising: " + ", ".join(rising) if rising else ""))
             periods *= 2
     finally:
         transient.close()

@@ -129,6 +129,26 @@ class KitDeviceTest(unittest.TestCase):
             stress.envelope(self.transistors, rawfile.read(self.partial)[0], "partial")
 
 
+    def test_block_envelopes(self):
+        self.assertEqual(stress.block_of("xdut.xlna1.xm4"), "xdut.xlna1")
+        self.assertEqual(stress.block_of("xdut.x1.xinv.xm1"), "xdut.x1")
+        self.assertEqual(stress.block_of("xdut.xm3"), "xdut")
+        time, blocks = stress.block_envelopes(self.transistors, self.plots[0], "peak 2.0")
+        self.assertEqual(sorted(blocks), ["xdut", "xdut.x1", "xdut.x2"])
+        # the pulled gate belongs to xdut's own device; the inverters stay near their 1.8 V rail
+        self.assertAlmostEqual(blocks["xdut"].max(), 2.0, delta=1e-3)
+        self.assertAlmostEqual(time[int(np.argmax(blocks["xdut"]))], 2e-9, delta=1e-12)
+        for name in ("xdut.x1", "xdut.x2"):
+            self.assertGreater(blocks[name].max(), 1.79)
+            self.assertLess(blocks[name].max(), 1.9)
+        whole = stress.envelope(self.transistors, self.plots[0], "peak 2.0")[1]
+        self.assertTrue(np.array_equal(np.maximum.reduce(list(blocks.values())), whole))
+        with self.assertRaisesRegex(stress.StressError, "not in plot"):
+            stress.block_envelopes(self.transistors, rawfile.read(self.partial)[0], "partial")
+        with self.assertRaisesRegex(stress.StressError, "no transistor"):
+            stress.block_envelopes([], self.plots[0], "empty")
+
+
 class PeriodPeakTest(unittest.TestCase):
     """A 1 V sine on a ramp from 0.5 V, period 1 ns: the peaks rise by the ramp's growth each period."""
 
@@ -152,6 +172,19 @@ class PeriodPeakTest(unittest.TestCase):
         # a falling peak counts as change as well as a rising one
         time, values = self.wave(growth=-0.01)
         self.assertFalse(stress.settled(stress.period_peaks(time, values, 1e-9), 1e-3))
+
+    def test_growth(self):
+        # only a rise of the tolerance or more counts; a fall, however large, does not
+        time, values = self.wave(growth=0.01)
+        self.assertTrue(stress.growing(stress.period_peaks(time, values, 1e-9), 1e-3))
+        time, values = self.wave(growth=-0.01)
+        self.assertFalse(stress.growing(stress.period_peaks(time, values, 1e-9), 1e-3))
+        time, values = self.wave(growth=0.0005)
+        self.assertFalse(stress.growing(stress.period_peaks(time, values, 1e-9), 1e-3))
+        self.assertTrue(stress.growing([1.0, 1.002], 1e-3))
+        self.assertFalse(stress.growing([1.002, 1.0], 1e-3))
+        with self.assertRaisesRegex(stress.StressError, "two or more"):
+            stress.growing([1.0], 1e-3)
 
     def test_bad_input_fails(self):
         time, values = self.wave()

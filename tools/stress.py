@@ -118,6 +118,25 @@ def envelope(transistors, plot, run_label):
     return np.asarray(plot.scale, dtype=float), largest
 
 
+def block_of(device):
+    """The instance directly under the top one that holds DEVICE (xdut.xlna1 for xdut.xlna1.xm4); the top one for its own devices."""
+    parts = device.split(".")
+    return ".".join(parts[:2]) if len(parts) > 2 else parts[0]
+
+
+def block_envelopes(transistors, plot, run_label):
+    """The time scale and, for each block, the largest |Vgs|, |Vds| or |Vgd| of its transistors at each point."""
+    if plot.is_complex or plot.names[0].lower() != "time":
+        raise StressError(f"{run_label}: plot '{plot.name}' is not a transient")
+    if not transistors:
+        raise StressError(f"{run_label}: no transistor to scan")
+    envelopes = {}
+    for transistor, _, magnitude in _magnitudes(transistors, plot, run_label):
+        block = block_of(transistor.device)
+        envelopes[block] = magnitude if block not in envelopes else np.maximum(envelopes[block], magnitude)
+    return np.asarray(plot.scale, dtype=float), envelopes
+
+
 def period_peaks(time, values, period):
     """Peak of VALUES in each whole period from time zero; a part period at the end is left out."""
     time = np.asarray(time, dtype=float)
@@ -143,6 +162,13 @@ def settled(peaks, tolerance):
     if len(peaks) < 2:
         raise StressError("settling needs two or more period peaks")
     return abs(peaks[-1] - peaks[-2]) < tolerance
+
+
+def growing(peaks, tolerance):
+    """True while the last period's peak lies TOLERANCE or more above the one before."""
+    if len(peaks) < 2:
+        raise StressError("growth needs two or more period peaks")
+    return peaks[-1] - peaks[-2] >= tolerance
 
 
 def worst_of(records):
