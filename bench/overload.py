@@ -208,12 +208,15 @@ def settled_run(transistors, saves, frequency, label, word, high_gain, code):
             plot = rawfile.select(rawfile.read(raw), "tran", raw)
             time, envelope = stress.envelope(transistors, plot, deck)
             peaks = stress.period_peaks(time, envelope, 1 / frequency)
-            # The rails' steady VDDD across the shifters and the comparator sets the whole
-            # circuit's peak, so a block still charging beneath it is looked for on its own.
-            _, blocks = stress.block_envelopes(transistors, plot, deck)
-            rising = sorted(name for name, values in blocks.items()
-                            if stress.growing(stress.period_peaks(time, values, 1 / frequency), SETTLED_V))
             record = stress.worst_in_plot(transistors, plot, deck)
+            # The rails' steady VDDD across the shifters and the comparator sets the whole
+            # circuit's peak, so a block still charging beneath it is looked for on its own. It
+            # keeps the state running while its rate, held for another longest run, would
+            # carry it to the worst figure.
+            _, blocks = stress.block_envelopes(transistors, plot, deck)
+            rising = stress.overtaking({name: stress.period_peaks(time, values, 1 / frequency)
+                                        for name, values in blocks.items()},
+                                       record.value, SETTLED_V, LONGEST_PERIODS)
             first_stage = stress.worst_in_plot(stress.within(transistors, [FIRST_STAGE]), plot, deck)
             os.remove(raw)
             if stress.settled(peaks, SETTLED_V) and not rising:

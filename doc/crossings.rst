@@ -63,68 +63,68 @@ Figures outside a row's limit are in bold. The rows are the ones of signoff/bluv
      - ss_low_rc
      - ff_high_rc
    * - Gain at trim 8 (dB)
-     - 20.57
-     - 22.79
-     - 20.43
-     - 17.82
-     - 17.93
-     - 20.40
+     - 20.56
+     - 22.77
+     - 20.41
+     - 17.84
+     - 17.89
+     - 20.30
    * - trim_range_up (dB), at least 1.0
-     - 3.73
-     - 6.40
-     - 3.58
-     - **0.60**
-     - 1.83
-     - 2.77
+     - 3.69
+     - 6.37
+     - 3.55
+     - **0.66**
+     - 1.79
+     - 2.84
    * - trim_range_down (dB), at least 1.0
-     - 3.30
-     - 1.35
-     - 3.08
-     - 5.32
-     - 5.99
-     - 2.73
+     - 3.31
+     - 1.36
+     - 3.09
+     - 5.33
+     - 6.01
+     - 2.79
    * - trim_step_error (dB), at most 0.1
-     - **0.238**
-     - **0.173**
+     - **0.286**
+     - **0.170**
      - **0.161**
-     - **0.220**
-     - **0.203**
-     - **0.282**
+     - **0.225**
+     - **0.201**
+     - **0.332**
    * - low_gain_drop_min (dB), at least 8
-     - 9.88
-     - 10.37
-     - 8.87
+     - 9.77
+     - 10.29
+     - 8.83
      - 8.68
-     - 10.50
+     - 10.44
      - **7.83**
    * - low_gain_drop_max (dB), at most 12
-     - 10.66
-     - 10.61
-     - 9.28
-     - 9.08
-     - 11.35
-     - 9.15
+     - 10.60
+     - 10.56
+     - 9.21
+     - 9.00
+     - 11.24
+     - 9.07
    * - S11 (dB), at most -8
-     - -11.43
+     - -11.42
      - -13.45
      - -12.61
-     - -12.88
-     - -13.56
-     - -11.64
+     - -12.91
+     - -13.55
+     - -11.62
    * - Smallest attenuator step (dB), 5.5 to 6.5
-     - 5.81
+     - 5.69
      - 5.95
      - 6.06
-     - 5.99
+     - 5.89
      - 6.02
      - 5.74
    * - Largest attenuator step (dB), 5.5 to 6.5
-     - 6.07
+     - 6.08
      - 6.09
      - 6.12
-     - 6.22
+     - 6.20
      - 6.13
-     - 6.37
+     - 6.16
    * - startup (us), at most 5
      - 0.022
      - 0.018
@@ -133,12 +133,26 @@ Figures outside a row's limit are in bold. The rows are the ones of signoff/bluv
      - 0.012
      - 0.016
    * - detector_slope (mV/dB), at least 15
-     - 15.3
-     - 18.4
-     - 17.9
-     - **14.9**
-     - **14.3**
-     - 18.4
+     - 15.5
+     - 18.6
+     - 18.2
+     - 15.2
+     - **14.6**
+     - 18.7
+   * - detector_settle_up (ns), at most 225
+     - 224.8
+     - 141.4
+     - 103.8
+     - 175.5
+     - 87.3
+     - 206.5
+   * - detector_settle_down (ns), at most 225
+     - 211.8
+     - 141.0
+     - 100.2
+     - 156.8
+     - 92.6
+     - 214.2
    * - compare_errors, 0
      - 0
      - 0
@@ -147,12 +161,12 @@ Figures outside a row's limit are in bold. The rows are the ones of signoff/bluv
      - 0
      - 0
    * - chain_balance (dB), -0.1 to 0.1
-     - -0.055
-     - -0.022
-     - 0.043
-     - 0.043
-     - **0.107**
-     - -0.055
+     - -0.013
+     - -0.013
+     - 0.052
+     - 0.020
+     - 0.052
+     - -0.045
    * - comp_errors, 0
      - 0
      - 0
@@ -161,55 +175,56 @@ Figures outside a row's limit are in bold. The rows are the ones of signoff/bluv
      - 0
      - 0
    * - comp_stress (V), at most 1.89
-     - 1.763
-     - 1.875
-     - 1.866
+     - 1.759
+     - 1.869
+     - 1.862
      - 1.760
-     - 1.790
+     - 1.781
      - 1.858
    * - comp_above_vddd (mV), at most 40
-     - 22.3
-     - **50.3**
-     - 31.8
-     - 18.0
-     - **76.8**
-     - 12.3
-   * - comp_below_vss (mV), at most 40
-     - 6.5
-     - 13.4
-     - 10.4
+     - 9.5
+     - 18.6
+     - 13.1
+     - 10.3
+     - 30.9
      - 8.1
+   * - comp_below_vss (mV), at most 40
+     - 6.4
+     - 13.3
+     - 10.0
+     - 7.6
      - 28.8
-     - 5.7
+     - 5.2
    * - ramp_state_errors, 0
      - 0
      - 0
-     - **2**
      - 0
      - 0
      - 0
+     - 0
+
 
 What the crossings show
 -----------------------
 
-- The calibration range is short at ff_hot_low_supply: trim 15 gives 0.60 dB above 20 dB, so the
+- The calibration range is short at ff_hot_low_supply: trim 15 gives 0.66 dB above 20 dB, so the
   search still reaches 20 dB but with less than the 1 dB of range the trim rows ask for. The
-  gain at trim 8 (17.82 dB) sits at the low edge of the 17.75 to 23.25 dB window, and so does
-  ss_low_rc (17.93 dB).
+  gain at trim 8 (17.84 dB) sits at the low edge of the 17.75 to 23.25 dB window, and so does
+  ss_low_rc (17.89 dB).
 - At ff_high_rc the low-gain drop falls to 7.83 dB at one code, under the 8 dB of the low-gain
   table's rows.
-- At ss_low_rc the detector slope falls to 14.3 mV/dB, the chain's balance moves to 0.11 dB,
-  and a comparator node rises 76.8 mV above VDDD (66.5 mV at slow_cold, where the row is
-  already open).
-- At ff_cold two level-shifter outputs end in the wrong state after the supply ramps
-  (ramp_state_errors 2). The shifters sit in the attenuator and at LNA2's switch lines, so this
-  is a functional fault at that crossing and the first to mend.
+- At ss_low_rc the detector slope falls to 14.6 mV/dB. The chain's balance (0.05 dB) and the
+  comparator's highest node (30.9 mV above VDDD) are met there since the 0.20 dB skew and the
+  comparator's drain capacitors.
+- Every level shifter ends in its state after the supply ramps at every crossing, since the
+  shifter's latch nodes carry their power-up capacitors (doc/notes/lvlshift-supply-ramps.rst).
+- The detectors settle within 225 ns at every crossing, but at ss_hot with only 0.2 ns to spare.
 - The trim step error is over 0.1 dB at every crossing, as at the sign-off corners.
 
 The overload bench at ss_cold_high_supply (ss, -40 C, 3.45 V), where LNA1's clamp onsets sit
-highest against the rail, gives 1.921 V on LNA1's MN4N (|Vds|, 170 MHz, trim 15): the lower
-clamps' PMOS followers leave OUTLN about 0.2 V above VMID there, against 1.78 V for the worst
-LNA1 device at fast_hot. LNA2's xflp.xs5 reaches 1.914 V at trim 0 and code 5 after 64
-periods (overload bench, ``make -k crossings``, schematic with the attenuator extracted).
+highest against the rail, gives 1.868 V on LNA2's xfln.xs5 (|Vgs|, 170 MHz, trim 0, code 5)
+and 1.835 V on LNA1's MN4N (trim 15), both met (overload bench run alone on this tree,
+schematic with the attenuator extracted). Before the earlier clamp onsets and LNA2's island
+holds the same states gave 1.914 V and 1.921 V.
 
-Each of these stands in signoff/pending under a key of its own.
+Each miss above stands in signoff/pending under a key of its own.

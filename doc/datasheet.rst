@@ -18,9 +18,9 @@ calibration with a 600 MHz pilot of about 20 mV peak across the pins and a refer
 times that amplitude at REFP/REFN. While busy the logic forces high gain and tap 0, loads trim
 8, and searches the four trim bits MSB first, 11 clock cycles a bit. It finishes in 46 cycles of
 the 40 MHz clock. The search stops on the highest code whose output reads at or below the
-reference. The output detector's divider is 0.34 dB weaker than the reference detector's, which
-centres the result within half a step and takes out the mean of the input match error over the
-corners (doc/notes/calibration-reference.rst).
+reference. The output detector's divider is 0.20 dB weaker than the reference detector's, half
+a step less the mean input match error at the codes the search reaches, which centres the
+result within half a step (doc/notes/calibration-reference.rst).
 
 Ports
 -----

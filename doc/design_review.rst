@@ -29,10 +29,11 @@ and the test or run that covers it. Rows marked *open* stand in signoff/pending.
      - A search that clears a bit whenever the output is larger ends up to one step low; with
        offsets the result can leave the 1 dB window.
      - serious
-     - The output detector's input divider is 0.25 dB weaker than the reference detector's
-       (``output_detector=1``), so the result is centred within half a step.
+     - The output detector's input divider is weaker than the reference detector's
+       (``output_detector=1``, 0.20 dB less the match error today), so the result is centred
+       within half a step.
      - directed logic test with the untrimmed gain swept in 0.05 dB steps; cal bench at every
-       corner and under mismatch; tools/trimsearch.py uses the same 20.25 dB threshold.
+       corner and under mismatch; tools/trimsearch.py compares the two detectors' drive in AC.
    * - DR3
      - Gain grows at best linearly with feedback resistance, so binary segments give steps from
        0.76 down to 0.34 dB and an uneven range.
@@ -137,10 +138,11 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
        0 dBm and fast_hot MP1P reached 1.892 V.
      - serious
      - LNA1's outputs are clamped on their VMID side by source followers from the rails, whose
-       onsets copy a replica diode on VMID. The worst LNA1 device at 0 dBm falls to 1.78 V at
-       fast_hot. S11 moves by 0.19 to 0.31 dB (more than the 0.1 dB aimed at, with over 3.6 dB
-       left to the limit) and NF by 0.014 dB at the calibrated code. At ss, -40 C and 3.45 V
-       the lower clamps hold less well and MN4N reaches 1.921 V (*open*).
+       onsets copy a replica diode on VMID, each replica 12 kohm inside VMID so the clamps start
+       0.16 to 0.23 V earlier. The worst LNA1 device at 0 dBm falls to 1.67 V at fast_hot and
+       1.68 V at tt (overload bench). S11 moves by 0.19 to 0.31 dB (more than the 0.1 dB
+       aimed at, with over 3.6 dB left to the limit). At ss, -40 C and 3.45 V MN4N reaches
+       1.835 V (doc/crossings.rst).
      - overload bench, project row lna1_stress_0dbm at every corner; crossings table (ss,
        -40 C, 3.45 V); s11 and nf benches.
    * - FC2
@@ -166,20 +168,21 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
      - serious
      - REFP and REFN come from their own 600 MHz sources through 50 ohm a side, at ten times
        the pilot's matched pin amplitude, with the phase a parameter. The match error is not
-       one-sided as the plan assumed: the pins carry 0.484, 0.543 and 0.491 of the generator
-       voltage at tt, slow_cold and fast_hot. The output detector's skew is therefore 0.34 dB,
-       which takes out the mean of the three, and the calibrated gain at tt moved by under
-       0.001 dB between 0, 45 and 90 degrees of reference phase.
+       one-sided as the plan assumed: at trim 8 the pins carry 0.471, 0.533 and 0.477 of the
+       generator voltage at tt, slow_cold and fast_hot. The output detector's skew is 0.20 dB,
+       half a step less the mean match error at the codes the search reaches, and the
+       calibrated gain at tt is the same at 0 and 90 degrees of reference phase
+       (doc/notes/calibration-reference.rst).
      - cal bench at every corner and under mismatch; reference phase at 0, 45 and 90 degrees
        (doc/notes/calibration-reference.rst).
    * - FC5
      - The untrimmed gain was read across the reset release.
      - moderate
-     - Start comes at 300 ns and the untrimmed gain is read from 180 to 295 ns, after the
-       30 ns bootstrapped gates have settled. The cal bench reads 0.14 dB (tt), 0.24 dB
-       (slow_cold) and 0.18 dB (fast_hot) below the AC gain at trim 8, because the output's DC
-       level in the transient sits 30 to 60 mV above its AC operating point; slow_cold misses
-       the 0.2 dB aimed at.
+     - Start comes at 300 ns and the untrimmed gain is read over the 30 periods just before
+       the first comparator clock; the calibrated gain is read 150 to 200 ns after done, once
+       the last trim change has settled. At slow_cold the gain before trim is 20.40 dB against
+       20.66 dB in AC, 0.26 dB apart, because the settled transient gain lies about 0.2 dB
+       under AC there at the pilot level (*open*, doc/notes/calibration-settling.rst).
      - cal bench, gain_before_trim against the trim bench's gain at trim 8.
    * - FC6
      - The untrimmed gain spent the trim range on one side (17.9 dB at fast_hot, 20.1 dB at
@@ -211,15 +214,18 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
    * - FC10
      - nf, iip3 and overload judged one calibrated code taken from an AC copy of the search.
      - moderate
-     - Each judges the calibrated code and both neighbours and keeps the worst. The AC copy
-       of the search still lands two codes below the whole-circuit calibration at tt and
-       fast_hot (*open*, maximum_gain_code in signoff/pending).
+     - Each judges the calibrated code and both neighbours and keeps the worst. The code
+       comes from an AC copy of the comparison itself (both detectors' drive at 600 MHz with
+       the reference tone on REFP and REFN), which gives codes 7, 5 and 13 against the cal
+       bench's 7, 6 and 13 at tt, slow_cold and fast_hot.
      - nf, iip3 and overload benches; tests of the neighbour rule.
    * - FC11
      - The overload peak was still rising after 12 periods, and 860 MHz was not run.
      - moderate
      - Each state runs until the last period's peak stress is within 1 mV of the one before
-       (up to 128 periods) and fails while it still moves; 860 MHz is added.
+       and no block's own peak still grows by 1 mV a period toward the worst figure (up to
+       128 periods), and fails while either still moves; 860 MHz is added. The block rule
+       keeps a block charging under the steady VDDD of the shifters from being missed.
      - overload bench; tests of the period-peak rule.
    * - FC12
      - With one segment word for both strings the low-gain drop ran from 6.0 to 13.0 dB.
@@ -237,8 +243,9 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
      - The IIP3 fit rested on two levels and checked the floor on the larger product.
      - moderate
      - Three levels 4 dB apart, the floor checked on the product that is followed, and tones
-       that rise under a 10 ns envelope so that LNA2's slow coupling networks leave no tail in
-       the window.
+       that rise under a 10 ns envelope. The window starts at 40 ns, where the start's tail
+       has left the floor 24 dB or more under every followed product
+       (doc/notes/iip3-window.rst).
      - iip3 bench; tests of the three-level fit and the followed product's floor.
    * - FC15
      - A bootstrapped gate with a 5 ns time constant lagged its channel by 18 % at 170 MHz.
@@ -251,7 +258,8 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
      - serious
      - The first buffer's outputs each carry a 2 x 2 um MIM, so the latch's reset edge no
        longer steps them past the rails. At ff and -40 C the comparator's worst device is at
-       1.866 V and its lowest node 10.4 mV below VSS (comp bench). At slow_cold a node still
-       rises 66.5 mV above VDDD against the project row's 40 mV (*open*).
+       1.866 V and its lowest node 10.4 mV below VSS (comp bench). A 3 x 3 um MIM on each of
+       DP and DN and a 120 kohm clock filter keep them within 25.3 mV of VDDD at slow_cold
+       and 30.9 mV at the low-RC cold crossing, against the project row's 40 mV.
      - comp bench rows comp_stress, comp_above_vddd and comp_below_vss at every corner and at
        the crossings.

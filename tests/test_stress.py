@@ -186,6 +186,19 @@ class PeriodPeakTest(unittest.TestCase):
         with self.assertRaisesRegex(stress.StressError, "two or more"):
             stress.growing([1.0], 1e-3)
 
+    def test_overtaking(self):
+        # near the worst and rising, far under it and rising, falling, flat
+        blocks = {"near": [1.795, 1.800], "far": [1.400, 1.402], "falling": [1.86, 1.84], "flat": [1.70, 1.7002]}
+        self.assertEqual(stress.overtaking(blocks, 1.85, 1e-3, 128), ["near"])
+        # 2 mV a period from 1.402 V reaches 1.658 V in 128 periods, so a lower worst catches it
+        self.assertEqual(stress.overtaking(blocks, 1.60, 1e-3, 128), ["far", "near"])
+        self.assertEqual(stress.overtaking(dict(reversed(list(blocks.items()))), 1.60, 1e-3, 128), ["far", "near"])
+        self.assertEqual(stress.overtaking(blocks, 1.85, 1e-3, 1), [])
+        with self.assertRaisesRegex(stress.StressError, "not positive"):
+            stress.overtaking(blocks, 1.85, 1e-3, 0)
+        with self.assertRaisesRegex(stress.StressError, "two or more"):
+            stress.overtaking({"short": [1.8]}, 1.85, 1e-3, 128)
+
     def test_bad_input_fails(self):
         time, values = self.wave()
         with self.assertRaisesRegex(stress.StressError, "two or more"):

@@ -171,6 +171,20 @@ def growing(peaks, tolerance):
     return peaks[-1] - peaks[-2] >= tolerance
 
 
+def overtaking(block_peaks, worst, tolerance, horizon):
+    """Blocks whose period peak still grows by TOLERANCE or more and, at that rate for HORIZON more periods, would reach WORST.
+
+    A settling peak grows ever more slowly, so its rate held constant bounds where it can go.
+    """
+    if horizon <= 0:
+        raise StressError(f"horizon of {horizon} periods is not positive")
+    found = []
+    for name, peaks in block_peaks.items():
+        if growing(peaks, tolerance) and peaks[-1] + horizon * (peaks[-1] - peaks[-2]) >= worst:
+            found.append(name)
+    return sorted(found)
+
+
 def worst_of(records):
     """The worst record; on a tie the first one stands."""
     records = list(records)

@@ -41,11 +41,19 @@ limit would be missed.
 We tried judging each block's own envelope (the instances directly under the circuit, such
 as LNA1, LNA2, the attenuator and each level shifter) and letting a state end only when every
 block had settled. At fast_hot the bench ran to its end with the same worst figures as under
-the whole-circuit rule, and at slow_cold it ran to its end too. At tt it stopped on 600 MHz, trim 15, code 0, because the output detector's peak
-still fell by 3.5 mV a period after 128 periods (1.4775 then 1.4740 V), far below any limit.
-The bench therefore keeps the whole-circuit rule. A rule that judges only blocks whose peak
-grows, or only blocks within some margin of the limit, would close the gap without failing on
-the detector, and has not been tried.
+the whole-circuit rule, and at slow_cold it ran to its end too. At tt it stopped on 600 MHz,
+trim 15, code 0, because the output detector's peak still fell by 3.5 mV a period after 128
+periods (1.4775 then 1.4740 V), far below any limit.
+
+Judging only growth was the next step, and it still stopped at ss, -40 C and 3.45 V on
+600 MHz, trim 5, code 0: the output detector was still charging after 128 periods (213 ns, less
+than its settling time), about 0.4 V under the worst device.
+
+The bench now ends a state when the whole circuit's peak has settled and no block's peak
+still grows by 1 mV a period at a rate that, held for another 128 periods, would reach the
+state's worst figure. A settling peak grows ever more slowly, so the constant rate bounds it.
+A block charging toward the worst device is followed, and a detector charging far below it
+is not.
 
 Results
 -------

@@ -74,7 +74,7 @@ The plots in doc/plots were drawn by `make plots` (tools/plots.py) from the firs
 | bluvane_atten | spice/bluvane_atten.spice, layout/bluvane_atten.tcl | Drawn and extracted: two Cx units per side into node 0, five-stage C-2C ladder of MIM units in a common-centroid array with dummies, one-hot tap switches with 28 ns bootstrapped gates (tap 0 switched on 0.2 V below VQ3), shielded output bus, six level shifters |
 | bluvane_lvlshift | spice/bluvane_lvlshift.spice | 0/VDDD logic to VQ1/VQ3, cascodes gated from VMID |
 | bluvane_bias | spice/bluvane_bias.spice | Four equal res_high_po segments, each shunted by 2 pF |
-| bluvane_envdet | spice/bluvane_envdet.spice | RF gain cell (degenerated NMOS pair, gain about 2.2) ahead of a full-wave detector of two NMOS diodes with a nearly constant-current bleed; `output_detector=1` makes its divider 0.34 dB weaker |
+| bluvane_envdet | spice/bluvane_envdet.spice | RF gain cell (degenerated NMOS pair, gain about 2.2) ahead of a full-wave detector of two NMOS diodes with a nearly constant-current bleed; `output_detector=1` makes its divider 0.20 dB weaker |
 | bluvane_comp | spice/bluvane_comp.spice | StrongARM latch and NAND SR latch |
 | bluvane_top | xschem/bluvane_top.sch | The blocks above and thirteen level shifters for MODE, SEG and SEGL, one symbol each, netlisted by make |
 | bluvane_cal | rtl/bluvane_cal.sv | Binary search of the 4-bit trim, MSB first, 46 cycles of 40 MHz; the high-gain and low-gain tables are in rtl/bluvane_trim_pkg.sv |
@@ -119,12 +119,18 @@ Notes on the benches that differ from a textbook setup:
 
 - nf, iip3 and overload judge the calibrated trim code and both its neighbours, because offsets
   can move the real calibration one code either way, and keep the worst.
+- nf also reports the worst noise figure from 170 to 860 MHz (nf_band, no limit).
 - iip3 fits three tone levels (-30, -34 and -38 dBm available each in high-gain mode, 10 dB more
   in low-gain mode). The tones rise under a 10 ns raised-cosine envelope, because an abrupt
-  start rings LNA2's AC-coupled feedback networks and their 100 ns tail leaks into every bin.
-- overload starts its 0 dBm tone abruptly and runs each state (170, 600 and 860 MHz) until the
-  last period's peak stress is within 1 mV of the one before, up to 128 periods; a state still
-  moving fails.
+  start rings LNA2's AC-coupled feedback networks, and the spectrum is read from 40 to 60 ns
+  (doc/notes/iip3-window.rst).
+- overload starts its 0 dBm tone abruptly and runs each state (170, 600 and 860 MHz) in one
+  ngspice process, paused at 16, 32, 64 and 128 periods. A state ends once the last period's
+  peak stress is within 1 mV of the one before and no block's own peak still grows by 1 mV a
+  period at a rate that would reach the worst figure within another 128 periods; a state still
+  moving at 128 periods fails (doc/notes/overload-bench-cost.rst).
+- The whole-circuit transients use the KLU solver, which ngspice refuses for noise analysis, so
+  nf keeps the default solver.
 - The cal bench drives REFP and REFN from their own 600 MHz sources through 50 ohm a side, at ten
   times the pilot's matched pin amplitude; nothing senses the pins.
 - Well junctions of the schematic blocks are linear capacitors (`CJ`) estimated from the kit's
