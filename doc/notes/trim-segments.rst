@@ -93,6 +93,10 @@ Every step must be 0.5 +- 0.1 dB. We have not met that at every corner:
 - Coupled network with the 10 kohm bypass, table picked over the three corners: 0.160 dB at
   slow_cold, 0.178 dB at fast_hot and 3.15 V (table above).
 
+With the island holds of the feedback networks taken to their coupled ends (150 kohm), the
+same table gives 0.217 dB at fast_hot, 0.122 dB at tt and 0.148 dB at slow_cold (trim bench,
+schematic with the attenuator extracted), and 0.161 to 0.332 dB at the crossings.
+
 Two limits remain. The 64 words form a grid of equal resistance steps, and the gain in dB is
 steepest at the low codes, so even a table picked for one corner alone leaves 0.07 to 0.11 dB.
 The gain per ohm also changes with the corner: the stage's own output resistance sits in its
