@@ -1,0 +1,36 @@
+CI run time
+===========
+
+``.ci/run`` on a clean clone with an empty HOME took 83 minutes and 597 CPU minutes on 8 cores
+with the second circuit. The same run now takes 46 minutes and 302 CPU minutes. Every figure
+below is from single benches run alone at one corner on this tree, unless it says otherwise.
+
+What was changed
+----------------
+
+- KLU for every transient of the whole circuit (ramp, overload, iip3, cal, power) and for the
+  stability bench's AC runs: a quarter off each run with the same time points. ngspice refuses
+  KLU for ``.noise``, so nf keeps the default solver.
+- iip3 steps at 20 ps and reads from 40 to 60 ns (doc/notes/iip3-window.rst): 8 to 9 CPU
+  minutes a corner instead of about 45.
+- ramp bounds its steps at 10 ns on the 1 us ramps and 200 ns on the 100 us ramps, against
+  4 ns and 50 ns before. At fast_hot the worst device of the two costliest decks moved by
+  1.1 mV and 0 mV. About 9 CPU minutes a corner instead of about 27.
+- stability runs its two gain modes side by side: 4 minutes at slow_cold instead of 12.
+- overload runs each state in one ngspice process paused at every check
+  (doc/notes/overload-bench-cost.rst).
+- offset steps at 50 ps instead of 20 ps, with the same decisions and balance at tt: 38 s a
+  sample instead of 90 s.
+
+Where the time goes
+-------------------
+
+In the last ``.ci/run`` signoff started the eleven cal runs first. The first eight took
+10 minutes, and the last three, which ran beside the multi-threaded ramp, overload and iip3
+benches, 21 minutes. A cal run is about 33 000 time steps of the whole circuit with the
+co-simulated logic, set by the integration error rather than the largest step: 100 ps moved
+the detector difference by 1.4 mV and saved no time. The comparator bench started last and
+held three cores for the final 5 minutes.
+
+Reaching 30 minutes needs about 220 CPU minutes. The cal runs (about 110 CPU minutes) and the
+overload runs (about 55) are where it has to come from.

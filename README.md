@@ -22,43 +22,46 @@ Gain is the differential voltage at the load over that at the input pins.
 ## Results
 
 Every figure is from the schematic, with the attenuator simulated from its capacitance
-extraction, and comes from `.ci/run` on this tree (a clean clone with an empty HOME), read before
-that run ended, unless the row names another run. The detector-chain offset, the comparator row
-and the attenuator's own configuration come from their benches' runs while the blocks were
-designed (signoff sim and signoff run on the same circuits). The worst corner is given first. A
-row marked *pending* stands in signoff/pending with its reason.
+extraction, and comes from the `.ci/run` of this tree on a clean clone with an empty HOME (46
+minutes on 8 cores, ending `SIGNOFF OPEN` for bluvane.toml, `SIGNOFF PASS` for
+bluvane_atten.toml and `138 passed, 0 failed`), unless the row names another run. The worst
+corner is given first. A row marked *pending* stands in signoff/pending with its reason.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Calibrated gain at 600 MHz (cal_gain) | 19 to 21 dB | 20.94 dB at tt (19.99 at slow_cold, 20.55 at fast_hot; trims 8, 6 and 14) | met |
-| Calibrated gain under mismatch, 8 samples at tt | 19 to 21 dB | 20.40 to 20.97 dB (trims 7 and 8) | met |
+| Calibrated gain at 600 MHz (cal_gain) | 19 to 21 dB | 19.53 dB at slow_cold (20.43 at tt, 20.09 at fast_hot; trims 6, 7 and 13) | met |
+| Calibrated gain under mismatch, 8 samples at tt | 19 to 21 dB | 20.32 to 20.86 dB (trims 7 and 8) | met |
 | Calibration time | at most 48 cycles | 46.5 cycles | met |
-| Gain before trim, trim 8 in transient (reported) | none | 18.15 (fast_hot) to 20.64 dB (tt) | stretch |
-| Noise figure, maximum gain, worst of the judged codes | at most 5.5 dB | 5.498 dB at fast_hot (4.05 at slow_cold, 4.72 at tt) | met |
-| S11, 170 to 860 MHz | at most -8 dB | -12.19 dB at slow_cold (-13.44 at tt, -13.12 at fast_hot) | met |
-| IIP3, maximum gain, worst of the judged codes | at least -10 dBm | -9.17 dBm at fast_hot (code 13; -8.20 to -9.17 over codes 11 to 13), -7.08 dBm at slow_cold; no figure at tt, where one code's IM3 at -38 dBm lies only 10.0 dB over the floor | pending |
-| Attenuator steps 1 to 5 (extracted) | 6.0 +- 0.5 dB | 5.88 (step 1, slow_cold) to 6.15 dB (step 3, fast_hot) | met |
-| Stress, 1 us ramps | at most 1.89 V | 1.937 V at fast_hot (1.886 at slow_cold, 1.862 at tt): the drawn attenuator's level shifters while VDDD ramps | pending |
-| Stress, 100 us ramps | at most 1.89 V | 1.850 V at fast_hot (1.800 at tt, 1.767 at slow_cold) | met |
-| Stress at 0 dBm | at most 1.89 V | 1.924 V at fast_hot (LNA2's xflp.xs5 at 170 MHz, trim 0, code 5); 1.80 V at tt; not measured at slow_cold, where one state's operating point fails | pending |
+| Gain before trim, trim 8 in transient (reported) | none | 18.24 (fast_hot) to 20.84 dB (tt) | stretch |
+| Noise figure at 600 MHz, maximum gain, worst of the judged codes | at most 5.5 dB | 5.42 dB at fast_hot (4.68 at tt, 4.11 at slow_cold) | met |
+| Noise figure, worst from 170 to 860 MHz (reported) | none | 5.82 dB at fast_hot, at 170 MHz (5.00 at tt, 4.47 at slow_cold) | report |
+| S11, 170 to 860 MHz | at most -8 dB | -12.17 dB at slow_cold (-13.44 at tt, -13.08 at fast_hot) | met |
+| IIP3, maximum gain, worst of the judged codes | at least -10 dBm | -9.77 dBm at fast_hot (code 14; -8.61 to -9.77 over codes 12 to 14), -6.41 at slow_cold, -5.35 at tt | met |
+| IIP3 in low-gain mode (stretch) | at least 0 dBm | -1.39 dBm at slow_cold (4.77 at tt, 1.39 at fast_hot) | stretch, missed |
+| Attenuator steps 1 to 5 (extracted) | 6.0 +- 0.5 dB | 5.88 (step 1, slow_cold) to 6.17 dB (step 5, fast_hot) | met |
+| Stress, 1 us ramps | at most 1.89 V | 1.861 V at slow_cold (LNA2's xflp.xs5), 1.850 at fast_hot, 1.812 at tt | met |
+| Stress, 100 us ramps | at most 1.89 V | 1.850 V at fast_hot (1.800 at tt, 1.770 at slow_cold) | met |
+| Stress at 0 dBm | at most 1.89 V | 1.881 V at fast_hot (LNA2's xfln.xs5 at 170 MHz, trim 0, code 5), 1.801 at tt, 1.752 at slow_cold | met |
 | Supply power at tt | at most 30 mW | 25.2 mW | met |
-| Phase margin, LNA1 / LNA2 | at least 45 deg | 62.3 / 67.1 deg at slow_cold (62.6 / 74.6 at tt, 71.6 / 91.0 at fast_hot) | met |
-| Start-up after a 1 us ramp, 5 % windows | at most 5 us | 0.022 us at slow_cold (0.007 to 0.022), under 0.03 us at every crossing | met |
+| Phase margin, LNA1 / LNA2 | at least 45 deg | 63.5 / 67.0 deg at slow_cold (63.5 / 74.0 at tt, 72.2 / 90.5 at fast_hot) | met |
+| Start-up after a 1 us ramp, 5 % windows | at most 5 us | 0.022 us at slow_cold (0.007 to 0.022) | met |
 | Reset test of bluvane_cal | 0 unknown outputs | 0 | met |
-| Gain droop, 470 to 750 MHz (stretch) | at most 1 dB | 0.39 dB at fast_hot (0.30 to 0.39) | stretch, met |
-| LNA1 at 0 dBm (project row) | at most 1.85 V | 1.787 V at fast_hot (1.774 at tt); at slow_cold 1.778 V over the states read before the failed operating point | pending |
-| Stress while calibrating (project row) | at most 1.89 V | 1.861 V at fast_hot (1.784 at slow_cold, 1.814 at tt) | met |
-| Trim range above and below 20 dB (project rows) | at least 1.0 dB | 1.07 dB up at fast_hot; 2.72 dB down at tt | met |
-| Trim steps (project rows) | 0.5 +- 0.1 dB, monotonic | monotonic; largest step error 0.268 dB at fast_hot (0.121 to 0.268) | pending |
-| Low-gain drop and steps (project rows) | 8 to 12 dB, monotonic | 8.50 to 11.19 dB, smallest low-gain step 0.28 dB | met |
-| Detector chain offset, 30 samples (project row) | at most 0.35 dB, 3 sigma | 0.286 dB, sigma 0.095 dB (signoff sim offset, 30 samples, with the earlier 0.06 dB skew, which moves only the mean) | met |
-| Comparator above VDDD (project row) | at most 40 mV | 66.5 mV at slow_cold, 27.3 at tt, 16.7 at fast_hot (signoff sim comp) | pending |
-| Attenuator alone, step 5 (signoff/bluvane_atten.toml) | 5.7 to 6.3 dB | 6.09 to 6.13 dB; DRC clean, LVS matched (signoff run signoff/bluvane_atten.toml) | met |
+| Gain droop, 470 to 750 MHz (stretch) | at most 1 dB | 0.43 dB at fast_hot (0.30 to 0.43) | stretch, met |
+| LNA1 at 0 dBm (project row) | at most 1.85 V | 1.752 V at slow_cold (1.682 at tt, 1.673 at fast_hot) | met |
+| Stress while calibrating (project row) | at most 1.89 V | 1.861 V at fast_hot (1.778 at slow_cold, 1.810 at tt) | met |
+| Trim range above and below 20 dB (project rows) | at least 1.0 dB | 1.20 dB up at fast_hot; 2.73 dB down at tt | met |
+| Trim steps (project rows) | 0.5 +- 0.1 dB, monotonic | monotonic; largest step error 0.217 dB at fast_hot (0.122 at tt, 0.148 at slow_cold) | pending |
+| Low-gain drop and steps (project rows) | 8 to 12 dB, monotonic | 8.51 to 11.13 dB, smallest low-gain step 0.27 dB | met |
+| Detector chain offset, 30 samples at tt (project row) | at most 0.35 dB, 3 sigma | 0.322 dB | met |
+| Chain balance and detector rows (project rows) | see signoff/bluvane.toml | balance -0.013 to 0.020 dB, slope 16.2 to 17.2 mV/dB, settling 131 to 169 ns | met |
+| Comparator rows (project rows) | see signoff/bluvane.toml | 0 errors, offset 0.055 mV, stress 1.861 V, 25.3 mV above VDDD and 22.2 mV below VSS at slow_cold | met |
+| Level shifters after supply ramps (project row) | 0 state errors | 0 | met |
+| Attenuator alone, step 5 (signoff/bluvane_atten.toml) | 5.7 to 6.3 dB | 5.75 dB at fast_hot (6.10 at tt, 6.09 at slow_cold); DRC clean, LVS matched, layout fault caught | met |
 | Model, logic bench, standard-cell flow | see the limits | not built yet | pending |
 
-The reference tone's phase does not move the calibration: at tt, 0, 45 and 90 degrees gave the
-same calibrated gain within 0.001 dB (cal bench at tt with the attenuator's schematic, while the
-calibration chain was designed; see doc/notes/calibration-reference.rst). The crossings of the specification's ranges are in
+The calibrated gain at tt is the same at reference phases of 0 and 90 degrees, and it stays at
+trim 7 for pilots of 30 and 40 mV and moves to trim 8 (20.81 dB) at 55 mV (cal bench at tt run
+alone, doc/notes/calibration-reference.rst). The crossings of the specification's ranges are in
 doc/crossings.rst.
 
 The plots in doc/plots were drawn by `make plots` (tools/plots.py) from the first circuit's runs
@@ -99,8 +102,9 @@ prints.
 | `make plots` | redraws the trim, S11 and calibration PNG files in doc/plots from the run folders of the last `signoff run` |
 
 `.ci/run` installs what the build needs and calls `make test`. On a clean clone with an empty
-HOME and 8 cores the run above had passed 65 minutes before its end, most of it in the overload,
-IIP3, supply-ramp and calibration transients, which is well over the 30 minutes aimed at.
+HOME and 8 cores it took 46 minutes and 302 CPU minutes, most of it in the eleven calibration
+transients (three corners and eight mismatch samples), which is over the 30 minutes aimed at
+(doc/notes/ci-run-time.rst).
 
 ## Benches
 
