@@ -70,8 +70,8 @@ rtl/bluvane_trim_pkg.sv. Codes 0 to 15 give high-gain words 62, 60, 58, 56, 54, 
 Performance
 -----------
 
-Figures from ``.ci/run`` on this tree (schematic, attenuator extracted), read before the run's
-end, except where a row names another run; worst corner first. Rows still open stand in
+Figures from the ``.ci/run`` of this tree on a clean clone (schematic, attenuator extracted),
+except where a row names another run; worst corner first. Rows still open stand in
 signoff/pending.
 
 .. list-table::
@@ -82,35 +82,41 @@ signoff/pending.
      - Result
    * - Calibrated gain at 600 MHz, attenuator code 0
      - 20 +- 1 dB
-     - 20.94 dB at tt (19.99 at slow_cold, 20.55 at fast_hot); 20.40 to 20.97 dB over 8
+     - 19.53 dB at slow_cold (20.43 at tt, 20.09 at fast_hot); 20.32 to 20.86 dB over 8
        mismatch samples at tt
    * - Gain before calibration, trim 8, in the cal transient
      - reported
-     - 18.15 dB at fast_hot (18.15 to 20.64)
+     - 18.24 dB at fast_hot (18.24 to 20.84)
    * - Calibration time
      - at most 48 cycles of 40 MHz
      - 46.5 cycles
    * - Noise figure, 600 MHz, maximum gain
      - at most 5.5 dB
-     - 5.498 dB at fast_hot (4.05 to 5.50)
+     - 5.42 dB at fast_hot (4.11 to 5.42)
+   * - Noise figure, worst from 170 to 860 MHz
+     - reported
+     - 5.82 dB at fast_hot, 170 MHz (4.47 to 5.82)
    * - S11, 170 to 860 MHz
      - at most -8 dB
-     - -12.19 dB at slow_cold (-13.44 to -12.19)
+     - -12.17 dB at slow_cold (-13.44 to -12.17)
    * - IIP3, 400 and 500 MHz tones, maximum gain
      - at least -10 dBm
-     - -9.17 dBm at fast_hot, -7.08 dBm at slow_cold; no figure at tt (IM3 at the floor), open
+     - -9.77 dBm at fast_hot (-6.41 at slow_cold, -5.35 at tt)
+   * - IIP3, low-gain mode
+     - stretch, at least 0 dBm
+     - -1.39 dBm at slow_cold (1.39 at fast_hot, 4.77 at tt), open
    * - Attenuator steps, codes 0 to 5, extracted
      - 6.0 +- 0.5 dB
-     - 5.88 to 6.15 dB; code-0 transfer -8.05 to -8.16 dB
+     - 5.88 to 6.17 dB
    * - Supply power at tt
      - at most 30 mW
      - 25.2 mW
    * - Phase margin, LNA1 and LNA2 loops
      - (project) at least 45 deg
-     - 62.3 and 67.1 deg at slow_cold (62.6 and 74.6 at tt)
+     - 63.5 and 67.0 deg at slow_cold (63.5 and 74.0 at tt)
    * - Gain droop, 470 to 750 MHz
      - stretch, at most 1 dB
-     - 0.39 dB at fast_hot (0.30 to 0.39)
+     - 0.43 dB at fast_hot (0.30 to 0.43)
 
 Device stress
 -------------
@@ -131,30 +137,30 @@ codes 0 and 5, until every period's peak has settled.
      - fast_hot
      - Worst device
    * - 1 us supply ramps
-     - 1.862 V
-     - 1.886 V
-     - 1.937 V
-     - the drawn attenuator's level shifters, VDDD ramping with VDD on
+     - 1.812 V
+     - 1.861 V
+     - 1.850 V
+     - LNA2's xflp.xs5 at slow_cold, the attenuator's tap switches at VDDD at fast_hot
    * - 100 us supply ramps
      - 1.800 V
-     - 1.767 V
+     - 1.770 V
      - 1.850 V
-     - level shifters at VDDD
+     - attenuator devices at VDDD
    * - 0 dBm input
-     - 1.80 V
-     - 1.778 V (states before a failed operating point)
-     - 1.924 V
-     - LNA2's segment switch xflp.xs5, 170 MHz, trim 0, attenuator code 5
+     - 1.801 V
+     - 1.752 V
+     - 1.881 V
+     - LNA2's segment switch xfln.xs5, 170 MHz, trim 0, attenuator code 5
    * - 0 dBm input, LNA1 alone
-     - 1.774 V
-     - 1.778 V
-     - 1.787 V
+     - 1.682 V
+     - 1.752 V
+     - 1.673 V
      - MN4N and MP1P, held by the output clamps
    * - Calibration running (detectors, comparator)
-     - 1.814 V
-     - 1.784 V
+     - 1.810 V
+     - 1.778 V
      - 1.861 V
      - comparator
 
-The 1 us ramp and 0 dBm rows exceed the limit at fast_hot and are open, as is LNA1 at ss,
--40 C and 3.45 V (1.921 V, doc/crossings.rst).
+Every stress row is met. At ss, -40 C and 3.45 V the 0 dBm input gives 1.868 V on LNA2 and
+1.835 V on LNA1 (doc/crossings.rst).
