@@ -140,7 +140,7 @@ codes 0 and 5, until every period's peak has settled.
      - 1.812 V
      - 1.861 V
      - 1.850 V
-     - LNA2's xflp.xs5 at slow_cold, the attenuator's tap switches at VDDD at fast_hot
+     - LNA2's xflp.xs5 at slow_cold, a device of the drawn attenuator (x170) at fast_hot
    * - 100 us supply ramps
      - 1.800 V
      - 1.770 V
