@@ -32,5 +32,12 @@ co-simulated logic, set by the integration error rather than the largest step: 1
 the detector difference by 1.4 mV and saved no time. The comparator bench started last and
 held three cores for the final 5 minutes.
 
-Reaching 30 minutes needs about 220 CPU minutes. The cal runs (about 110 CPU minutes) and the
-overload runs (about 55) are where it has to come from.
+Run alone, three at a time on the idle machine, a cal run at tt took 5.9 minutes and wrote
+34 551 time points, one for every 50 ps step, so the largest step sets its cost. Raising
+reltol to 2e-3 or trtol to 14 changed neither the time nor the result. The benches run alone
+add up to about 250 CPU minutes (cal 66, overload 55, ramp 27, iip3 27, stability 19, offset
+20, comparator 14, the rest about 20), and a fully loaded machine stretches each run by about
+a fifth, so the present benches cannot fit in 30 minutes on 8 cores, however they are ordered.
+
+The comparator bench at a 20 ps step instead of 10 ps gave every figure at slow_cold within
+0.8 mV of the CI run in half the time; it has not been changed.
