@@ -3,13 +3,12 @@ import os
 import re
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "common"))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
-from deck import ROOT, SPICEINIT, DeckError, environment, fail  # noqa: E402
+from deck import DeckError, environment, fail, write_spiceinit  # noqa: E402
 from top import circuit, state, trim_table  # noqa: E402
 import rawfile  # noqa: E402
 import stress  # noqa: E402
@@ -107,12 +106,7 @@ class Transient:
         deck = os.path.join(folder, name + ".sp")
         with open(deck, "w") as handle:
             handle.write(deck_text)
-        # Start-up file as in the batch runs, replaced whole because other threads share the folder
-        spiceinit = os.path.join(folder, ".spiceinit")
-        scratch = "%s.%d.%d" % (spiceinit, os.getpid(), threading.get_ident())
-        with open(scratch, "w") as handle:
-            handle.write(SPICEINIT.format(root=ROOT))
-        os.replace(scratch, spiceinit)
+        write_spiceinit(folder)
         try:
             self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
                                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,

@@ -29,7 +29,7 @@ STATES = (("high8", True, 8), ("high0", True, 0), ("high15", True, 15), ("low8",
 # whose ladder node bias lags VQ1 most, so every state runs at code 5 and the reset state also
 # at code 0. The largest step only bounds the quiet stretches; Gear's error control shortens it
 # wherever a node moves. At fast_hot 20 ns and 200 ns steps gave the worst device within 1.1 mV
-# of 4 ns and 50 ns ones, in a third of the time.
+# of 4 ns and 50 ns ones; the 1 us ramps keep 10 ns.
 RUNS = (("high8", 0),) + tuple((name, 5) for name, _, _ in STATES)
 RAMPS = ((1e-6, "stress_1us_v", 10e-9, RUNS), (100e-6, "stress_100us_v", 200e-9, RUNS[1:]))
 

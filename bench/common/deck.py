@@ -25,6 +25,19 @@ def environment():
     return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
+def write_spiceinit(folder):
+    """ngspice's start-up file in FOLDER.
+
+    Benches run decks from several threads into one folder, so the file is replaced whole and
+    never seen half written.
+    """
+    spiceinit = os.path.join(folder, ".spiceinit")
+    scratch = "%s.%d.%d" % (spiceinit, os.getpid(), threading.get_ident())
+    with open(scratch, "w") as handle:
+        handle.write(SPICEINIT.format(root=ROOT))
+    os.replace(scratch, spiceinit)
+
+
 def run(name, body, title=None, netlist=None):
     """Write NAME.sp in the run folder around the corner header and cells, run ngspice, return its log.
 
@@ -32,13 +45,7 @@ def run(name, body, title=None, netlist=None):
     """
     folder, header, cells = environment()
     netlist = netlist or cells
-    # Benches run decks from several threads into one folder, so the start-up file is replaced
-    # whole and never seen half written.
-    spiceinit = os.path.join(folder, ".spiceinit")
-    scratch = "%s.%d.%d" % (spiceinit, os.getpid(), threading.get_ident())
-    with open(scratch, "w") as handle:
-        handle.write(SPICEINIT.format(root=ROOT))
-    os.replace(scratch, spiceinit)
+    write_spiceinit(folder)
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write((title or name) + "\n")
