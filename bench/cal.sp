@@ -14,12 +14,13 @@ VDDD VDDD 0 {vddd}
 * PILOT AND REFERENCE
 * 40 mV from the generator puts about 20 mV peak across matched pins. The reference tone has
 * sources of its own, 100 mV a side through 50 ohm, ten times the matched pin amplitude, so the
-* pins' own match error reaches the calibration as it will on a tester. refphase is in degrees.
-.param pilot=40m refphase=0
+* pins' own match error reaches the calibration as it will on a tester. refphase is in degrees,
+* and refscale sets the reference off its nominal ratio for the datasheet's level runs.
+.param pilot=40m refphase=0 refscale=1
 VGP GP SC dc 0 sin(0 {pilot/2} 600e6)
 VGN SC GN dc 0 sin(0 {pilot/2} 600e6)
-VRP REFPS 0 dc 0 sin(0 {5*pilot/2} 600e6 0 0 {refphase})
-VRN 0 REFNS dc 0 sin(0 {5*pilot/2} 600e6 0 0 {refphase})
+VRP REFPS 0 dc 0 sin(0 {refscale*5*pilot/2} 600e6 0 0 {refphase})
+VRN 0 REFNS dc 0 sin(0 {refscale*5*pilot/2} 600e6 0 0 {refphase})
 RRP REFPS REFP 50
 RRN REFNS REFN 50
 

@@ -69,9 +69,9 @@ save xdut.q xdut.qb xdut.sq xdut.sqb
 
 * Gear integration, because the trapezoidal rule rings for several steps after each latch
 * edge and adds tens of mV of false overshoot to the stress figure. The step is capped at
-* 10 ps, because with 50 ps steps the latch regenerated the wrong way at fast_hot.
+* 20 ps, because with 50 ps steps the latch regenerated the wrong way at fast_hot.
 option method=gear
-tran 10p 4800n 0 10p
+tran 20p 4800n 0 20p
 
 meas tran vddd_v find v(vddd_dut) at=50n
 meas tran polarity_v find v(sign) at=50n

@@ -212,10 +212,12 @@ def settled_run(transistors, saves, frequency, label, word, high_gain, code):
                                         for name, values in blocks.items()},
                                        record.value, SETTLED_V, LONGEST_PERIODS)
             first_stage = stress.worst_in_plot(stress.within(transistors, [FIRST_STAGE]), plot, deck)
-            os.remove(raw)
             if stress.settled(peaks, SETTLED_V) and not rising:
-                return record, first_stage, "%s: %s after %d periods, last two peaks %.4f and %.4f V; first stage %.4f V" % (
+                by_block = stress.worst_by_block(transistors, plot, deck)
+                os.remove(raw)
+                return record, first_stage, by_block, "%s: %s after %d periods, last two peaks %.4f and %.4f V; first stage %.4f V" % (
                     deck, record.describe(), periods, peaks[-2], peaks[-1], first_stage.value)
+            os.remove(raw)
             if periods >= LONGEST_PERIODS:
                 raise MeasureError("%s: the period peak still moves after %d periods (%.4f then %.4f V%s)" % (
                     deck, periods, peaks[-2], peaks[-1], "; still rising: " + ", ".join(rising) if rising else ""))
@@ -238,17 +240,22 @@ def main():
                 for code in ATT_CODES]
         records = []
         first_stage = []
+        block_tables = []
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             futures = [pool.submit(settled_run, transistors, saves, *job) for job in jobs]
             for future in futures:
-                record, first, text = future.result()
+                record, first, by_block, text = future.result()
                 print(text, file=sys.stderr)
                 records.append(record)
                 first_stage.append(first)
+                block_tables.append(by_block)
         worst = stress.worst_of(records)
         worst_first = stress.worst_of(first_stage)
+        blocks = stress.merge_blocks(block_tables)
     except (DeckError, MeasureError, OSError, ValueError) as error:
         fail(str(error))
+    for line in stress.block_lines("stress_v", blocks):
+        print(line, file=sys.stderr)
     print("stress_v worst: %s" % worst.describe(), file=sys.stderr)
     print("lna1_stress_v worst: %s" % worst_first.describe(), file=sys.stderr)
     figure("stress_v", worst.value)

@@ -92,9 +92,10 @@ def scan(transistors, raw, label):
     """Worst stress of one transient, read from its raw file, which is then removed."""
     plot = rawfile.select(rawfile.read(raw), "tran", raw)
     record = stress.worst_in_plot(transistors, plot, label)
+    by_block = stress.worst_by_block(transistors, plot, label)
     # A 100 us sequence writes over 100 MB, so no raw file outlives its scan.
     os.remove(raw)
-    return record
+    return record, by_block
 
 
 def check_start(name, log):
@@ -171,14 +172,19 @@ def main():
             return name, deck, scan(transistors, os.path.join(folder, deck + ".raw"), deck)
 
         records = {name: [] for _, name, _, _ in RAMPS}
+        block_tables = {name: [] for _, name, _, _ in RAMPS}
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            for name, deck, record in pool.map(one, jobs):
+            for name, deck, (record, by_block) in pool.map(one, jobs):
                 print("%s: %s" % (deck, record.describe()), file=sys.stderr)
                 records[name].append(record)
-        results = [(name, stress.worst_of(records[name])) for _, name, _, _ in RAMPS]
+                block_tables[name].append(by_block)
+        results = [(name, stress.worst_of(records[name]), stress.merge_blocks(block_tables[name]))
+                   for _, name, _, _ in RAMPS]
     except (DeckError, MeasureError, OSError) as error:
         fail(str(error))
-    for name, worst in results:
+    for name, worst, blocks in results:
+        for line in stress.block_lines(name, blocks):
+            print(line, file=sys.stderr)
         print("%s worst: %s" % (name, worst.describe()), file=sys.stderr)
         figure(name, worst.value)
 

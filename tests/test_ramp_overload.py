@@ -49,9 +49,11 @@ class BufferScanTest(unittest.TestCase):
     def test_buffers_set_aside(self):
         kept = ramp.product_transistors(self.listing, ["xbuf"])
         self.assertEqual([transistor.device for transistor in kept], ["xdut.xm1"])
-        record = ramp.scan(kept, self.copy("low.raw"), "low")
+        record, blocks = ramp.scan(kept, self.copy("low.raw"), "low")
         self.assertEqual((record.device, record.pair), ("xdut.xm1", "vds"))
         self.assertAlmostEqual(record.value, 1.2, delta=1e-3)
+        self.assertEqual(list(blocks), ["xdut"])
+        self.assertEqual(blocks["xdut"].value, record.value)
 
     def test_buffer_alone_would_win(self):
         plot = rawfile.select(rawfile.read(os.path.join(self.folder, "low.raw")), "tran")
@@ -62,14 +64,16 @@ class BufferScanTest(unittest.TestCase):
     def test_scan_removes_raw(self):
         path = self.copy("high.raw")
         kept = ramp.product_transistors(self.listing, ["xbuf"])
-        record = ramp.scan(kept, path, "high")
+        record, _ = ramp.scan(kept, path, "high")
         self.assertAlmostEqual(record.value, 1.4, delta=1e-3)
         self.assertFalse(os.path.exists(path))
 
     def test_worst_of_runs_both_orders(self):
         kept = ramp.product_transistors(self.listing, ["xbuf"])
-        low = ramp.scan(kept, self.copy("low.raw"), "low")
-        high = ramp.scan(kept, self.copy("high.raw"), "high")
+        low, low_blocks = ramp.scan(kept, self.copy("low.raw"), "low")
+        high, high_blocks = ramp.scan(kept, self.copy("high.raw"), "high")
+        self.assertIs(stress.merge_blocks([low_blocks, high_blocks])["xdut"], high_blocks["xdut"])
+        self.assertIs(stress.merge_blocks([high_blocks, low_blocks])["xdut"], high_blocks["xdut"])
         self.assertIs(stress.worst_of([low, high]), high)
         self.assertIs(stress.worst_of([high, low]), high)
         self.assertEqual(stress.worst_of([low, high]).run, "high")

@@ -71,6 +71,38 @@ class KitDeviceTest(unittest.TestCase):
         result = command("stress.py", "--listing", self.listing, "--raw", self.raw, "--within", "xdut.x9", "--name", "stress")
         self.assertNotEqual(result.returncode, 0)
 
+    def test_worst_by_block(self):
+        table = stress.worst_by_block(self.transistors, self.plots[0], "peak 2.0")
+        self.assertEqual(sorted(table), ["xdut", "xdut.x1", "xdut.x2"])
+        self.assertEqual((table["xdut"].device, table["xdut"].pair), ("xdut.xm3", "vgd"))
+        self.assertAlmostEqual(table["xdut"].value, 2.0, delta=1e-3)
+        self.assertAlmostEqual(table["xdut"].time, 2e-9, delta=1e-12)
+        for block in ("xdut.x1", "xdut.x2"):
+            self.assertTrue(table[block].device.startswith(block + "."))
+            self.assertLess(table[block].value, 1.9)
+        overall = stress.worst_in_plot(self.transistors, self.plots[0], "peak 2.0")
+        self.assertEqual(max(record.value for record in table.values()), overall.value)
+
+    def test_merge_blocks_both_orders(self):
+        high = stress.worst_by_block(self.transistors, self.plots[0], "peak 2.0")
+        low = stress.worst_by_block(self.transistors, self.plots[1], "peak 1.9")
+        self.assertAlmostEqual(low["xdut"].value, 1.9, delta=1e-3)
+        for tables in ([high, low], [low, high]):
+            merged = stress.merge_blocks(tables)
+            self.assertIs(merged["xdut"], high["xdut"])
+        partial = {"xdut.x1": high["xdut.x1"]}
+        self.assertEqual(sorted(stress.merge_blocks([partial, low])), ["xdut", "xdut.x1", "xdut.x2"])
+        with self.assertRaises(stress.StressError):
+            stress.merge_blocks([])
+
+    def test_block_lines(self):
+        result = command("stress.py", "--listing", self.listing, "--raw", self.raw, "--blocks",
+                         "--name", "stress")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = [line for line in result.stdout.splitlines() if " block " in line]
+        self.assertEqual(len(lines), 3, result.stdout)
+        self.assertTrue(lines[0].startswith("stress block xdut: xdut.xm3 |vgd| 2.00"), lines[0])
+
     def test_worst_of_both_orders(self):
         high = stress.worst_in_plot(self.transistors, self.plots[0], "peak 2.0")
         low = stress.worst_in_plot(self.transistors, self.plots[1], "peak 1.9")

@@ -8,6 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import nf  # noqa: E402
 import rawfile  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -55,6 +56,53 @@ def s11_plot(root, out):
     figure.savefig(os.path.join(out, "s11.png"), dpi=110)
 
 
+def gain_frequency_plot(root, out):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for code in range(6):
+        for corner, style in zip(CORNERS, ("-", ":", "--")):
+            if corner != "tt" and code:
+                continue
+            plot = rawfile.load(os.path.join(run_folder(root, "droop", corner), "gain_code%d.raw" % code))
+            gain = 20 * np.log10(np.abs(plot.voltage("outp,outn") / plot.voltage("inp,inn")))
+            label = "code %d" % code if corner == "tt" else "code 0, %s" % corner
+            axis.plot(plot.scale.real / 1e6, gain, style, color="C%d" % code, label=label)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("gain, pins to load (dB)")
+    axis.set_title("Gain by attenuator code at trim 8, tt unless marked (%s, attenuator extracted)" % NOTE,
+                   fontsize=8)
+    axis.legend(fontsize=6, ncol=2)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "gain_frequency.png"), dpi=110)
+
+
+def calibrated_code(folder):
+    with open(os.path.join(folder, "command.log")) as handle:
+        for line in handle:
+            if line.startswith("calibrated_code = "):
+                return int(line.split("=")[1])
+    raise SystemExit("plots: %s/command.log names no calibrated code" % folder)
+
+
+def nf_plot(root, out):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        folder = run_folder(root, "nf", corner)
+        code = calibrated_code(folder)
+        plot = rawfile.load(os.path.join(folder, "nf_code%d.raw" % code), "noise spectral")
+        freqs = plot.scale.real
+        density = plot.vector("inoise_spectrum").real
+        axis.plot(freqs / 1e6, [nf.noise_figure_db(value) for value in density], label="%s, trim %d" % (corner, code))
+    axis.plot([600], [5.5], "rv", label="5.5 dB limit at 600 MHz")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("NF (dB)")
+    axis.set_title("Noise figure at the calibrated trim code, 75 ohm source (%s, .noise)" % NOTE, fontsize=8)
+    axis.legend(fontsize=7)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "nf.png"), dpi=110)
+
+
 def calibration_plot(root, out):
     plot = rawfile.load(os.path.join(run_folder(root, "cal", "tt"), "stress.raw"))
     time = plot.scale.real * 1e9
@@ -83,6 +131,8 @@ def main():
     os.makedirs(args.out, exist_ok=True)
     trim_plot(args.root, args.out)
     s11_plot(args.root, args.out)
+    gain_frequency_plot(args.root, args.out)
+    nf_plot(args.root, args.out)
     calibration_plot(args.root, args.out)
     return 0
 

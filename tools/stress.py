@@ -137,6 +137,40 @@ def block_envelopes(transistors, plot, run_label):
     return np.asarray(plot.scale, dtype=float), envelopes
 
 
+def worst_by_block(transistors, plot, run_label):
+    """The worst record of each block (block_of) over one plot."""
+    if plot.is_complex:
+        raise StressError(f"{run_label}: plot '{plot.name}' is an AC run, not a transient or operating point")
+    found = {}
+    for transistor, pair, magnitude in _magnitudes(transistors, plot, run_label):
+        index = int(np.argmax(magnitude))
+        block = block_of(transistor.device)
+        if block not in found or magnitude[index] > found[block][0]:
+            found[block] = (float(magnitude[index]), transistor.device, pair, index)
+    if not found:
+        raise StressError(f"{run_label}: no transistor to scan")
+    timed = plot.names[0].lower() == "time"
+    return {block: Record(value, device, pair, float(plot.scale[index]) if timed else None, run_label)
+            for block, (value, device, pair, index) in found.items()}
+
+
+def merge_blocks(tables):
+    """The worst record of each block over several worst_by_block tables; on a tie the first one stands."""
+    merged = {}
+    for table in tables:
+        for block, record in table.items():
+            if block not in merged or record.value > merged[block].value:
+                merged[block] = record
+    if not merged:
+        raise StressError("no run to take the block worsts of")
+    return merged
+
+
+def block_lines(name, table):
+    """One log line a block, sorted by block, that tools/stress_table.py reads back."""
+    return [f"{name} block {block}: {table[block].describe()}" for block in sorted(table)]
+
+
 def period_peaks(time, values, period):
     """Peak of VALUES in each whole period from time zero; a part period at the end is left out."""
     time = np.asarray(time, dtype=float)
@@ -223,6 +257,17 @@ def from_files(listing, raws, which=None, prefixes=None):
     return worst_of(records)
 
 
+def blocks_from_files(listing, raws, which=None, prefixes=None):
+    transistors = within(read_listing(listing), prefixes)
+    tables = []
+    for path in raws:
+        plots = rawfile.read(path)
+        chosen = [rawfile.select(plots, which, path)] if which is not None else plots
+        for plot in chosen:
+            tables.append(worst_by_block(transistors, plot, f"{os.path.basename(path)} plot {plots.index(plot)}"))
+    return merge_blocks(tables)
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -232,8 +277,13 @@ def main(argv=None):
     parser.add_argument("--plot", help="only this plot of each raw file (default: every plot)")
     parser.add_argument("--within", action="append", help="only devices under this instance path (repeat for more)")
     parser.add_argument("--name", required=True)
+    parser.add_argument("--blocks", action="store_true", help="also note the worst device of each block")
     arguments = parser.parse_args(argv)
     worst = from_files(arguments.listing, arguments.raw, arguments.plot, arguments.within)
+    if arguments.blocks:
+        for line in block_lines(arguments.name, blocks_from_files(arguments.listing, arguments.raw, arguments.plot,
+                                                                  arguments.within)):
+            note(line)
     note(f"{arguments.name}: {worst.describe()}")
     figure(arguments.name, worst.value)
 
