@@ -11,7 +11,7 @@ IVERILOG := iverilog -g2012 -Wall
 RTL := rtl/bluvane_trim_pkg.sv rtl/bluvane_cal.sv
 THICK := g5v0|03v3|05v0|10v5|16v0|20v0
 
-.PHONY: all netlist rtl cosim thin layout test unit logic signoff cal pending plots crossings crossings-blocks crossings-overload clean
+.PHONY: all netlist rtl cosim thin layout test unit logic signoff cal pending plots crossings crossings-blocks crossings-overload flow clean
 
 all: thin netlist rtl cosim layout
 
@@ -44,6 +44,11 @@ cosim: $(BUILD)/cosim/bluvane_cal.vvp
 
 $(BUILD)/cosim/bluvane_cal.vvp: $(RTL) bench/cosim/bluvane_cal_cosim.sv bench/cosim/bluvane_cal_cosim.spice tools/cosim_build.sh
 	bash tools/cosim_build.sh
+
+# STANDARD-CELL FLOW OF THE CALIBRATION LOGIC
+flow:
+	bash flow/run.sh $(BUILD)/flow
+	python3 tools/flow_report.py --work $(BUILD)/flow
 
 # ATTENUATOR LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
