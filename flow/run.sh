@@ -8,10 +8,13 @@ work=$(cd "$work" && pwd)
 threads=${FLOW_THREADS:-1}
 
 # STOCK FLOW
-# The flow's own lvs target fails as installed, so the flow stops at finish.
+# The platform's DRC deck asks for four threads, so it runs from a copy that takes ours.
+# The flow's own lvs target fails as installed and is left out.
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/timing"
+sed "s/^threads(.*)/threads($threads)/" "$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc" > "$work/sky130hd.lydrc"
+grep -q "^threads($threads)" "$work/sky130hd.lydrc"
 make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-  BLUVANE_ROOT="$root" NUM_CORES="$threads" finish > "$work/flow.log" 2>&1 \
+  BLUVANE_ROOT="$root" NUM_CORES="$threads" KLAYOUT_DRC_FILE="$work/sky130hd.lydrc" finish drc > "$work/flow.log" 2>&1 \
   || { tail -n 30 "$work/flow.log" >&2; echo "flow failed, log in $work/flow.log" >&2; exit 1; }
 
 # TIMING ON THE ROUTED DESIGN

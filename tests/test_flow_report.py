@@ -30,6 +30,20 @@ DRC_MARKER = """violation type: Short
 \tbbox = ( 20.1, 30.2 ) - ( 20.3, 30.4 ) on Layer met1
 """
 
+LAYOUT_DRC = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <categories>
+  <category><name>met1.1</name><description>met1.1 : min. m1 width : 0.14um</description></category>
+ </categories>
+ <cells><cell><name>bluvane_cal</name></cell></cells>
+ <items>
+{items} </items>
+</report-database>
+"""
+
+LAYOUT_MARKER = """  <item><category>'met1.1'</category><cell>bluvane_cal</cell><values><value>edge-pair: (1,2;3,4)</value></values></item>
+"""
+
 
 def timing_log(setup="13.2459", hold="0.3736", slew=0, antenna=0, drivers=(" clkload0/X", " clkload1/Y")):
     listed = "".join(driver + "\n" for driver in drivers)
@@ -52,6 +66,7 @@ class FlowReportTest(unittest.TestCase):
             "finish__timing__drv__max_fanout": 0, "finish__design__instance__count__stdcell": 266,
             "finish__design__instance__area__stdcell": 2046.96}))
         self.write(os.path.join("reports", flow_report.DESIGN, "5_route_drc.rpt"), "")
+        self.write(os.path.join("reports", flow_report.DESIGN, "6_drc.lyrdb"), LAYOUT_DRC.format(items=""))
         self.write(os.path.join("timing", "slow.log"), timing_log())
         self.write(os.path.join("timing", "fast.log"), timing_log(setup="14.2492", hold="0.1557"))
 
@@ -89,8 +104,9 @@ class FlowReportTest(unittest.TestCase):
 
     def test_violations_add_up(self):
         self.write(os.path.join("reports", flow_report.DESIGN, "5_route_drc.rpt"), DRC_MARKER * 2)
+        self.write(os.path.join("reports", flow_report.DESIGN, "6_drc.lyrdb"), LAYOUT_DRC.format(items=LAYOUT_MARKER * 4))
         self.write(os.path.join("timing", "slow.log"), timing_log(slew=3, antenna=1))
-        self.assertEqual(flow_report.summary(self.work)["violations"], 2 + 3 + 1 + 1)
+        self.assertEqual(flow_report.summary(self.work)["violations"], 2 + 4 + 3 + 1 + 1)
 
     def test_route_drc_from_either_source(self):
         self.write(os.path.join("reports", flow_report.DESIGN, "5_route_drc.rpt"), DRC_MARKER * 2)
@@ -140,6 +156,20 @@ class FlowReportTest(unittest.TestCase):
 
     def test_garbled_drc_report_fails(self):
         self.assert_fails("ERROR: unfinished\n", name=os.path.join("reports", flow_report.DESIGN, "5_route_drc.rpt"))
+
+    def test_missing_layout_drc_fails(self):
+        self.assert_fails(name=os.path.join("reports", flow_report.DESIGN, "6_drc.lyrdb"))
+
+    def test_garbled_layout_drc_fails(self):
+        name = os.path.join("reports", flow_report.DESIGN, "6_drc.lyrdb")
+        text = LAYOUT_DRC.format(items="")
+        self.assert_fails(text[:len(text) // 2], name=name)
+
+    def test_layout_drc_without_rules_fails(self):
+        name = os.path.join("reports", flow_report.DESIGN, "6_drc.lyrdb")
+        text = LAYOUT_DRC.format(items="")
+        start, end = text.index(" <categories>"), text.index(" <cells>")
+        self.assert_fails(text[:start] + text[end:], name=name)
 
     def test_garbled_metrics_fail(self):
         self.assert_fails('{"finish__flow__errors__count": ', name=os.path.join("logs", flow_report.DESIGN, "6_report.json"))

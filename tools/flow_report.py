@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import re
+import xml.etree.ElementTree as ElementTree
 
 from report import MeasureError, figure, run
 
@@ -42,6 +43,21 @@ def route_drc(path):
     if text.strip() and not markers:
         raise FlowReportError("%s: no violation entries in a non-empty report" % path)
     return markers
+
+
+def layout_drc(path):
+    """Markers in KLayout's DRC database of the final GDS."""
+    try:
+        database = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise FlowReportError("%s: %s" % (path, error)) from None
+    items = database.find("items")
+    if database.tag != "report-database" or items is None:
+        raise FlowReportError("%s: not a KLayout report database" % path)
+    # A deck that ran checks no rule leaves no categories, and that is no clean result
+    if not database.findall("categories/category"):
+        raise FlowReportError("%s: no rule categories" % path)
+    return len(items.findall("item"))
 
 
 def metrics(path, keys):
@@ -105,6 +121,7 @@ def summary(work):
         raise FlowReportError("%s: no cell area" % final)
 
     violations = max(route_drc(os.path.join(work, "reports", DESIGN, "5_route_drc.rpt")), drc_errors)
+    violations += layout_drc(os.path.join(work, "reports", DESIGN, "6_drc.lyrdb"))
     violations += antenna_nets + sum(final_counts)
     figures = {}
     for corner in ("slow", "fast"):
