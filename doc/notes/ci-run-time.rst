@@ -39,5 +39,30 @@ add up to about 250 CPU minutes (cal 66, overload 55, ramp 27, iip3 27, stabilit
 20, comparator 14, the rest about 20), and a fully loaded machine stretches each run by about
 a fifth, so the present benches cannot fit in 30 minutes on 8 cores, however they are ordered.
 
-The comparator bench at a 20 ps step instead of 10 ps gave every figure at slow_cold within
-0.8 mV of the CI run in half the time; it has not been changed.
+Later changes
+-------------
+
+- The comparator bench steps at 20 ps instead of 10 ps. At the three corners every figure came
+  within 0.8 mV of the CI run (comp_below_vss 21.36 mV against 22.15 mV at slow_cold, the rest
+  within 0.06 mV), with no decision error, in about 105 s a corner.
+- The project's rows are listed longest bench first. In the CI run signoff started the benches
+  in the order of their first rows, and the comparator bench, started last, held three cores for
+  the last five minutes.
+- ``make test`` runs the two configurations side by side. The attenuator's DRC, LVS and
+  extraction took the last minute of the CI run on their own.
+
+Tried and left out
+------------------
+
+- Device bypass (``.option bypass=1``) took a sixth off a cal run at tt with the same result
+  (20.428 dB, trim 7). Over all benches at slow_cold and fast_hot it broke the AC operating
+  points (atten_step4 -10.99 dB at slow_cold, low_gain_drop_max 36.4 dB) and moved the detectors
+  (detector_settle_up 218 ns against 168 ns; the cal run at fast_hot stopped on trim 14 with its
+  output 0.40 dB over the reference). It is not used anywhere.
+- A 100 ps step in the cal run, with ngspice's trtol for XSPICE circuits raised from 1 to 7
+  (``set xtrtol=7``), read the gain 0.10 dB low and moved the result by one code at tt and in
+  samples 1 and 3. A 25 ps step read 0.016 dB over the 50 ps one at tt and in sample 1
+  with the same decisions, so 50 ps stays.
+- Ten points a decade instead of twenty in the stability bench took 13 % off its CPU time at
+  slow_cold and moved LNA1's margin by 0.24 degrees. Most of its time goes into the sixteen
+  operating points of each mode, so the sweep stays.
