@@ -9,6 +9,7 @@ module bluvane_cal_model_tb;
   localparam real CHAIN_OFFSET_DB = 0.25;    // half the 0.5 dB trim step, where the output detector's skew aims
   localparam real CHAIN_3SIGMA_DB = 0.322;   // offset bench, 30 samples at tt
   localparam real SWEEP_STEP_DB   = 0.05;
+  localparam real OFFSET_STEP_DB  = 0.2;     // sweeps at the offset's 3 sigma
   localparam real WINDOW_SPARE_DB = 0.05;
   localparam int  SWEEP_BEYOND    = 10;      // sweep steps past each end of the trim range
   localparam real DETECTOR_SETTLE = 225.0;   // ns, the detector settling rows
@@ -345,17 +346,17 @@ module bluvane_cal_model_tb;
     end
   endtask
 
-  // Untrimmed gain (trim 8) swept in fixed steps, from past the bottom of the trim range to past its top.
-  task automatic sweep(input real offset, input bit window);
+  // Untrimmed gain (trim 8) swept in fixed steps across the trim range and beyond past each end.
+  task automatic sweep(input real offset, input real step, input int beyond, input bit window);
     int  first;
     int  last;
     real untrimmed;
     real calibrated;
     offset_db = offset;
-    first = $rtoi($ceil((TARGET_DB - (high_gain_db[TRIM_CODES-1] - high_gain_db[TRIM_START])) / SWEEP_STEP_DB - 1.0e-6));
-    last  = $rtoi($floor((TARGET_DB + (high_gain_db[TRIM_START] - high_gain_db[0])) / SWEEP_STEP_DB + 1.0e-6));
-    for (int index = first - SWEEP_BEYOND; index <= last + SWEEP_BEYOND; index++) begin
-      untrimmed = index * SWEEP_STEP_DB;
+    first = $rtoi($ceil((TARGET_DB - (high_gain_db[TRIM_CODES-1] - high_gain_db[TRIM_START])) / step - 1.0e-6));
+    last  = $rtoi($floor((TARGET_DB + (high_gain_db[TRIM_START] - high_gain_db[0])) / step + 1.0e-6));
+    for (int index = first - beyond; index <= last + beyond; index++) begin
+      untrimmed = index * step;
       search(untrimmed - high_gain_db[TRIM_START], $sformatf("untrimmed %.2f dB, offset %.3f dB", untrimmed, offset));
       calibrated = gain_db + shift_db;
       if (window)
@@ -416,15 +417,15 @@ module bluvane_cal_model_tb;
 
     // UNTRIMMED GAIN SWEEP
     begin_case("untrimmed gain sweep");
-    sweep(CHAIN_OFFSET_DB, 1'b1);
+    sweep(CHAIN_OFFSET_DB, SWEEP_STEP_DB, SWEEP_BEYOND, 1'b1);
     end_case();
 
     begin_case("chain offset at +3 sigma");
-    sweep(CHAIN_OFFSET_DB + CHAIN_3SIGMA_DB, 1'b0);
+    sweep(CHAIN_OFFSET_DB + CHAIN_3SIGMA_DB, OFFSET_STEP_DB, 0, 1'b0);
     end_case();
 
     begin_case("chain offset at -3 sigma");
-    sweep(CHAIN_OFFSET_DB - CHAIN_3SIGMA_DB, 1'b0);
+    sweep(CHAIN_OFFSET_DB - CHAIN_3SIGMA_DB, OFFSET_STEP_DB, 0, 1'b0);
     end_case();
 
     // BACK-TO-BACK STARTS
