@@ -39,8 +39,8 @@ search from the first rising clock edge that sees start high to the edge that ra
        Inside the range the calibrated gain lies within half the step that brackets 20 dB plus
        0.05 dB; outside it the search ends at trim 15 or trim 0.
    * - Chain offset at 3 sigma
-     - The same sweep with the offset at -0.072 and 0.572 dB; inside the range the calibrated
-       gain lies within 20 +- 1 dB.
+     - The sweep inside the range in 0.2 dB steps, with the offset at -0.072 and 0.572 dB. The
+       calibrated gain lies within 20 +- 1 dB.
    * - Back-to-back starts
      - Ten searches, each started the cycle after the last one's done, with answers 5, 10, 2, 15,
        0, 8, 7, 12, 12 and 3. Each starts from trim 8.
@@ -65,6 +65,24 @@ than the table's for the present trim, cmp_clk high while idle, busy and done to
 att off their requests while idle or off high gain and code 0 while busy, done dropping without
 a new search, and trim moving while idle. At each comparator clock the gain state must have held
 for 225 ns, the detectors' settling limit, and every cmp_clk pulse must last one clock period.
+
+Results
+-------
+
+``signoff sim signoff/bluvane.toml logic --corner tt`` with the model's first version and its
+parameters at tt gave ``failures = 0`` and ``max_cycles = 46`` over 318 searches and 136636
+checks, in 17 s. Nearly all of that time is the model, which takes about 11 ms an evaluation in
+Icarus and is evaluated about five times a search. For that reason the 3 sigma sweeps step by
+0.2 dB.
+
+With a fixed offset h the search's answer can miss the window by a little wherever a trim step s
+lies outside 2h +- 0.1 dB. Below 0.4 dB the upper code is kept while it lies between s/2 + 0.05
+and h above 20 dB; above 0.6 dB the lower code is kept while it lies between s/2 + 0.05 and s - h
+below. The model's steps at tt run from 0.389 dB (trims 3 to 4) to 0.583 dB (trims 13 to 14),
+which leaves one such interval, 0.006 dB wide, and the 0.05 dB sweep does not land in it. An
+earlier parameter set of the model had a 0.633 dB step between trims 13 and 14, and the sweep
+then failed once (untrimmed 17.15 dB, calibrated 19.632 dB at trim 13). This is the trim step
+error of the circuit, not the logic.
 
 Start while busy
 ----------------
