@@ -69,17 +69,21 @@ for 225 ns, the detectors' settling limit, and every cmp_clk pulse must last one
 Results
 -------
 
-``signoff sim signoff/bluvane.toml logic --corner tt`` with the model's first version and its
-parameters at tt gave ``failures = 0`` and ``max_cycles = 46`` over 318 searches and 136636
-checks, in 17 s. Nearly all of that time is the model, which takes about 11 ms an evaluation in
-Icarus and is evaluated about five times a search. For that reason the 3 sigma sweeps step by
-0.2 dB.
+``signoff sim signoff/bluvane.toml logic --corner tt``, with the model and its committed
+parameters at tt, gave ``failures = 0`` and ``max_cycles = 46`` over 318 searches and 136636
+checks, in 12 s. The model's gain at trim 8 is 20.98 dB there, and the trim range runs from
+17.23 dB (trim 0) to 24.37 dB (trim 15). Nearly all of the time is the model, which takes about
+11 ms an evaluation in Icarus and is evaluated about five times a search. For that reason the
+3 sigma sweeps step by 0.2 dB.
+
+The planted fault (the search step that clears the next lower bit) gave ``failures = 1226`` in
+the same bench on a patched copy.
 
 With a fixed offset h the search's answer can miss the window by a little wherever a trim step s
 lies outside 2h +- 0.1 dB. Below 0.4 dB the upper code is kept while it lies between s/2 + 0.05
 and h above 20 dB; above 0.6 dB the lower code is kept while it lies between s/2 + 0.05 and s - h
-below. The model's steps at tt run from 0.389 dB (trims 3 to 4) to 0.583 dB (trims 13 to 14),
-which leaves one such interval, 0.006 dB wide, and the 0.05 dB sweep does not land in it. An
+below. The model's steps at tt run from 0.392 dB (trims 3 to 4) to 0.587 dB (trims 13 to 14),
+which leaves one such interval, 0.004 dB wide, and the 0.05 dB sweep does not land in it. An
 earlier parameter set of the model had a 0.633 dB step between trims 13 and 14, and the sweep
 then failed once (untrimmed 17.15 dB, calibrated 19.632 dB at trim 13). This is the trim step
 error of the circuit, not the logic.
