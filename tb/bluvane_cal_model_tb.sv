@@ -233,21 +233,6 @@ module bluvane_cal_model_tb;
 
   // SEARCH RUNNER
   // The first rising clock edge that sees start high is cycle 0; the count ends at the edge that raises done.
-  int last_cycles;
-
-  task automatic wait_done(input string label, output int cycles);
-    bit started;
-    cycles  = 0;
-    started = 1'b0;
-    while (!(started && done && !busy) && cycles < WAIT_LIMIT) begin
-      @(posedge clk);
-      cycles++;
-      @(negedge clk);
-      started |= busy;
-    end
-    check(started && done && !busy, $sformatf("%s: no done within %0d cycles", label, WAIT_LIMIT));
-  endtask
-
   task automatic record_cycles(input string label, input int cycles);
     searches++;
     if (cycles > max_cycles)
@@ -267,8 +252,8 @@ module bluvane_cal_model_tb;
   // One search with the comparator set by shift; start_at puts a one-cycle start pulse on that cycle.
   task automatic search(input real shift, input string label, input int start_at = -1);
     int  cycles;
+    int  first_done;
     bit  started;
-    bit  second;
     shift_db = shift;
     decisions.delete();
     @(negedge clk) start = 1'b1;
@@ -290,22 +275,23 @@ module bluvane_cal_model_tb;
     end
     check(started && busy === 1'b0 && done === 1'b1, $sformatf("%s: no done within %0d cycles", label, WAIT_LIMIT));
     record_cycles(label, cycles);
-    last_cycles = cycles;
     check(trim === TRIM_BITS'(reference_code()), $sformatf("%s: trim %0d, expected %0d", label, trim, reference_code()));
     check_decisions(label, 0);
 
     // A start pulse whose synchronised edge comes after busy falls starts a second, whole search.
     if (start_at >= 0) begin
-      second = start_at + SYNC_CYCLES >= cycles;
-      while (cycles <= start_at + 1) begin
-        @(negedge clk);
-        cycles++;
-        if (cycles == start_at + 1)
-          start = 1'b0;
-      end
-      if (second) begin
-        wait_done($sformatf("%s, second search", label), cycles);
-        record_cycles($sformatf("%s, second search", label), cycles + 1);
+      if (start_at + SYNC_CYCLES >= cycles) begin
+        first_done = cycles;
+        started    = 1'b0;
+        while (!(started && busy === 1'b0 && done === 1'b1) && cycles < first_done + WAIT_LIMIT) begin
+          @(posedge clk);
+          cycles++;
+          @(negedge clk);
+          started |= busy;
+        end
+        check(started && busy === 1'b0 && done === 1'b1,
+              $sformatf("%s, second search: no done within %0d cycles", label, WAIT_LIMIT));
+        record_cycles($sformatf("%s, second search", label), cycles - (start_at + 1));
         check(trim === TRIM_BITS'(reference_code()),
               $sformatf("%s, second search: trim %0d, expected %0d", label, trim, reference_code()));
         check_decisions($sformatf("%s, second search", label), TRIM_BITS);
