@@ -13,7 +13,7 @@ module bluvane_cal_model_tb;
   localparam real WINDOW_SPARE_DB = 0.05;
   localparam int  SWEEP_BEYOND    = 10;      // sweep steps past each end of the trim range
   localparam real DETECTOR_SETTLE = 225.0;   // ns, the detector settling rows
-  localparam real CMP_DELAY       = 5.0;     // ns from cmp_clk to cmp_out
+  localparam real CMP_DELAY       = 6.0;     // ns from cmp_clk to cmp_out, above the comparator bench's clk_to_out
   localparam real GAIN_MATCH_DB   = 1.0e-9;
   localparam int  MAX_CYCLES      = 48;
   localparam int  WAIT_LIMIT      = 200;

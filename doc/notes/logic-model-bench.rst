@@ -5,7 +5,7 @@ The logic bench (tb/bluvane_cal_model_tb.sv, run by bench/logic.sh as the ``logi
 closes the calibration loop in Icarus. bluvane_cal drives the real-number model with its seg,
 segl, mode and att outputs, and the bench stands in for the two detectors and the comparator.
 At each rising edge of cmp_clk it reads the model's gain at 600 MHz, adds the bench's shift and
-reports 'larger' 5 ns later when
+reports 'larger' 6 ns later when
 
     gain + shift > 20 dB + chain offset
 
