@@ -71,10 +71,10 @@ Results
 
 ``signoff sim signoff/bluvane.toml logic --corner tt``, with the model and its committed
 parameters at tt, gave ``failures = 0`` and ``max_cycles = 46`` over 318 searches and 136636
-checks, in 12 to 17 s. The model's gain at trim 8 is 20.98 dB there, and the trim range runs from
-17.23 dB (trim 0) to 24.37 dB (trim 15). Nearly all of the time is the model, which takes about
-11 ms an evaluation in Icarus and is evaluated about five times a search. For that reason the
-3 sigma sweeps step by 0.2 dB.
+checks, in 12 to 21 s depending on the machine's load. The model's gain at trim 8 is 20.98 dB
+there, and the trim range runs from 17.23 dB (trim 0) to 24.37 dB (trim 15). Nearly all of the
+time is the model, which takes about 11 ms an evaluation in Icarus and is evaluated about five
+times a search. For that reason the 3 sigma sweeps step by 0.2 dB.
 
 The planted fault (the search step that clears the next lower bit) gave ``failures = 1226`` in
 the same bench on a patched copy. Ten other changes to copies of the RTL were each caught, most
