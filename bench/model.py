@@ -33,6 +33,19 @@ DEVICES = {
     "m8": "xdut.xlna2.xmn8p.msky130_fd_pr__nfet_01v8_lvt",
 }
 
+# DRAWN AMPLIFYING DEVICES
+# model name, width, length, fingers, junction area and perimeter
+DEVICE_SIZES = {
+    "m1": ("pfet_01v8_lvt", 90, 0.35, 10, 13, 114),
+    "m2": ("nfet_01v8_lvt", 30, 0.15, 4, 5.2, 41),
+    "m3": ("pfet_01v8_lvt", 90, 0.35, 10, 13, 114),
+    "m4": ("nfet_01v8_lvt", 30, 0.15, 4, 5.2, 41),
+    "m5": ("pfet_01v8_lvt", 72, 0.35, 8, 10.44, 92.9),
+    "m6": ("nfet_01v8_lvt", 24, 0.15, 4, 4.18, 35.3),
+    "m7": ("pfet_01v8_lvt", 72, 0.35, 8, 10.44, 92.9),
+    "m8": ("nfet_01v8_lvt", 24, 0.15, 4, 4.18, 35.3),
+}
+
 # FEEDBACK SWITCHES OF LNA2
 # One switch of each kind stands for its string: the widths are equal along a string and every
 # channel sits on its quarter point. fbn holds the NMOS switches (lower halves), fbp the PMOS ones.
@@ -163,6 +176,53 @@ def switches():
     return found
 
 
+def device_ac_lines(bias):
+    """Each amplifying device alone at its operating point, body on source as in the circuit, twice:
+    AC on the gate and AC on the drain with the other terminals held.
+    """
+    lines = []
+    for key, (model, width, length, fingers, area, perimeter) in DEVICE_SIZES.items():
+        # BSIM4 prints a PMOS device's terminal voltages with the NMOS sign
+        sign = -1.0 if model.startswith("pfet") else 1.0
+        vgs, vds = (sign * bias["%s_%s" % (key, name)] for name in ("vgs", "vds"))
+        for drive in "gd":
+            name = "%s%s" % (key, drive)
+            lines.append("X%s d%s g%s s%s s%s sky130_fd_pr__%s w=%g l=%g nf=%d ad=%g as=%g pd=%g ps=%g\n" % (
+                name, name, name, name, name, model, width, length, fingers, area, area, perimeter, perimeter))
+            lines.append("VS%s s%s 0 dc 1.65\n" % (name, name))
+            lines.append("VG%s g%s 0 dc %.6f%s\n" % (name, name, 1.65 + vgs, " ac 1" if drive == "g" else ""))
+            lines.append("VD%s d%s 0 dc %.6f%s\n" % (name, name, 1.65 + vds, " ac 1" if drive == "d" else ""))
+    lines.append(".control\nac lin 1 %g %g\n" % (FREQ, FREQ))
+    # i(V) runs into the device's terminal from the source's negative side, so its sign is turned
+    for key in DEVICE_SIZES:
+        for label, current, drive in (("gm", "D", "g"), ("gds", "D", "d"), ("cg", "G", "g"), ("cgd", "G", "d")):
+            part = "real" if label in ("gm", "gds") else "imag"
+            scale = "" if part == "real" else "/(2*pi*%g)" % FREQ
+            sign = "" if label == "cgd" else "-"
+            lines.append("let value = %s%s(i(V%s%s%s))%s\necho \"%s_%s = $&value\"\n" % (
+                sign, part, current, key, drive, scale, key, label))
+        lines.append("let value = -imag(i(VD%sg))/(2*pi*%g)\necho \"%s_cdg = $&value\"\n" % (key, FREQ, key))
+        lines.append("let value = -imag(i(VD%sd))/(2*pi*%g)\necho \"%s_cdd = $&value\"\n" % (key, FREQ, key))
+    lines.append(".endc\n")
+    return "".join(lines)
+
+
+def devices(bias):
+    """Small-signal admittances of each amplifying device at 600 MHz, as conductances and capacitances.
+
+    gm and gds are the real parts of the drain current per gate and per drain volt, cdg and cdd their
+    imaginary parts over omega; cg is the gate's capacitance in total and cgd its part to the drain.
+    """
+    log = run("model_devices", device_ac_lines(bias))
+    found = {}
+    for key in DEVICE_SIZES:
+        for label in ("gm", "gds", "cdg", "cdd", "cg", "cgd"):
+            found["%s_%s" % (key, label)] = values(log, "%s_%s" % (key, label))[-1]
+        if not (found[key + "_gm"] > 0 and found[key + "_gds"] > 0 and found[key + "_cg"] > found[key + "_cgd"] > 0):
+            raise DeckError("device %s simulates as %r" % (key, {k: v for k, v in found.items() if k.startswith(key)}))
+    return found
+
+
 def device_lines(prefix, names, fields):
     lines = []
     for key, path in names.items():
@@ -180,7 +240,7 @@ def operating_point(tap):
     """
     on_state = state(63, False, 0, 63)
     body = [circuit(vddd="{vddd}"), on_state, ".control\nop\n",
-            device_lines("dev", DEVICES, ("gm", "gds", "cgg", "cdd", "capbd")),
+            device_lines("dev", DEVICES, ("vgs", "vds")),
             device_lines("on", {"tap": tap}, ("capbd",)),
             "".join("let value = @c.%s.cj[capacitance]\necho \"cj_%s = $&value\"\n" % (path.rsplit(".xm.", 1)[0], key)
                     for key, path in SWITCHES.items())]
@@ -190,8 +250,8 @@ def operating_point(tap):
     log = run("model_op", "".join(body))
     found = {}
     for key in DEVICES:
-        for field in ("gm", "gds", "cgg", "cdd", "capbd"):
-            found["%s_%s" % (key, field)] = abs(values(log, "dev_%s_%s" % (key, field))[-1])
+        for field in ("vgs", "vds"):
+            found["%s_%s" % (key, field)] = values(log, "dev_%s_%s" % (key, field))[-1]
     # tap 0 on and its five neighbours off all hang on the bus by their drain junctions
     found["ctap_on"] = abs(values(log, "on_tap_capbd")[-1])
     found["ctap_off"] = abs(values(log, "off_tap_capbd")[-1])
@@ -338,6 +398,7 @@ def parameters(words, calibrated, hold, nf_db, iip3_dbm):
     params = passives()
     params.update(switches())
     params.update(operating_point(tap))
+    params.update(devices(params))
     params["cwire"] = 10e-15   # the schematics' wire-load estimate on every stage output
     params.update(layout)
     params["nf_cal_db"] = nf_db

@@ -62,8 +62,10 @@ module bluvane_model (
   // m1 to m4 are LNA1's devices (m1, m4 on the rails, m2, m3 on the pin), m5 to m8 LNA2's.
   real gm [1:8];
   real gds [1:8];
-  real cgg [1:8];
-  real cdb [1:8];
+  real cg [1:8];
+  real cgd [1:8];
+  real cdg [1:8];
+  real cdd [1:8];
   real rf1, ccc1, cwire;
   real rd2, rh2, rhl, cco2;
   real rbase_hi, rbase_lo;
@@ -83,8 +85,10 @@ module bluvane_model (
     for (int i = 1; i <= 8; i++) begin
       gm[i]  = param($sformatf("m%0d_gm", i));
       gds[i] = param($sformatf("m%0d_gds", i));
-      cgg[i] = param($sformatf("m%0d_cgg", i));
-      cdb[i] = param($sformatf("m%0d_capbd", i));
+      cg[i]  = param($sformatf("m%0d_cg", i));
+      cgd[i] = param($sformatf("m%0d_cgd", i));
+      cdg[i] = param($sformatf("m%0d_cdg", i));
+      cdd[i] = param($sformatf("m%0d_cdd", i));
     end
     rf1 = param("rf1");  ccc1 = param("ccc1");  cwire = param("cwire");
     rd2 = param("rd2");  rh2 = param("rh2");  rhl = param("rhl");  cco2 = param("cco2");
@@ -298,12 +302,15 @@ module bluvane_model (
 
   // ONE HALF OF THE LNA
   // Upper half: m1 on VDD and m2 on the pin in LNA1, m5 and m6 in LNA2; lower half: m4, m3, m8, m7.
-  // Returns the stage-2 output over the pin voltage of its side.
-  task automatic half(input logic [5:0] word, low_word, input bit high_gain, upper, input real w,
+  // Every device has its body on its source. Its drain current is y_dg (vg - vs) + y_dd (vd - vs)
+  // with y_dg = gm + jw cdg and y_dd = gds + jw cdd, and its gate current jw cg (vg - vs) - jw cgd (vd - vs).
+  // ratio_r, ratio_i: node 0 over this stage output. Returns the stage-2 output over the pin
+  // voltage of its side.
+  task automatic half(input logic [5:0] word, low_word, input bit high_gain, upper, input real w, ratio_r, ratio_i,
                       output real ar, ai);
     integer rail, pin, p2, n2;
-    real g2, go2, a2r, a2i, nr, ni, dr, di, yin2r, yin2i;
-    real yggr, yggi, kr, ki, g1, a1r, a1i, tr, ti, cxs;
+    real g2r, g2i, go2r, go2i, a2r, a2i, nr, ni, dr, di, yin2r, yin2i;
+    real yggr, yggi, kr, ki, yfr, yfi, gr, gi, a1r, a1i, tr, ti, cxs;
     rail = upper ? 1 : 4;
     pin  = upper ? 2 : 3;
     p2   = upper ? 5 : 7;
@@ -312,42 +319,49 @@ module bluvane_model (
     // (14) with the 1/ro terms of both devices, the output load and the feedback as a two-port:
     // A2 = -(gm5 + gm6 + y12) / (1/ro5 + 1/ro6 + y11 + Y_L2), which is (14) when y11 = -y12 = 1/Rfb2
     feedback(word, low_word, high_gain, upper, w);
-    g2  = gm[p2] + gm[n2];
-    go2 = gds[p2] + gds[n2];
-    nr = -(g2 + f12r);
-    ni = -f12i;
+    g2r  = gm[p2] + gm[n2];
+    g2i  = w * (cdg[p2] + cdg[n2]);
+    go2r = gds[p2] + gds[n2];
+    go2i = w * (cdd[p2] + cdd[n2]);
+    nr = -(g2r + f12r);
+    ni = -(g2i + f12i);
     // the Cx into node 0 loads the stage by what node 0 does not follow of it
     cxs = cx + (upper ? cxpar_u : cxpar_l);
-    dr = go2 + f11r + w * cxs * t0_i;
-    di = f11i + w * (cwire + (upper ? cstage_u : cstage_l) + cdb[p2] + cdb[n2] + cxs * (1.0 - t0_r));
+    dr = go2r + f11r + w * cxs * ratio_i;
+    di = go2i + f11i + w * (cwire + (upper ? cstage_u : cstage_l) + cxs * (1.0 - ratio_r));
     cdiv(nr, ni, dr, di, a2r, a2i);
 
-    // (15) as an admittance: Y_IN2 = y22 + y21 A2, which is (1 - A2)/Rfb2 for a plain resistor, plus LNA2's gates
-    cmul(f21r, f21i, a2r, a2i, yin2r, yin2i);
+    // (15) as an admittance: Y_IN2 = y22 + y21 A2, which is (1 - A2)/Rfb2 for a plain resistor, with
+    // LNA2's gates and their drain capacitance following A2 in the same way
+    cmul(f21r, f21i - w * (cgd[p2] + cgd[n2]), a2r, a2i, yin2r, yin2i);
     yin2r += f22r;
-    yin2i += f22i + w * (cgg[p2] + cgg[n2]);
+    yin2i += f22i + w * (cg[p2] + cg[n2]);
 
-    // Gate of LNA1: the cross-coupling capacitor against the gate capacitance and rf1. The gate
-    // follows the opposite pin by k, near 0.8 rather than the ideal 1, less the part of the pin
-    // device's gate capacitance that ties the gate to its own pin.
+    // Gate of LNA1: the cross-coupling capacitor against the gate capacitance, with rf1 and the
+    // gate-drain capacitances (together y_fb) returning the output. The gate follows the opposite
+    // pin by k, near 0.8 rather than the ideal 1, less what the pin device's gate capacitance to its
+    // source and body ties it to its own pin.
+    yfr = 1.0 / rf1;
+    yfi = w * (cgd[rail] + cgd[pin]);
     yggr = 1.0 / rf1;
-    yggi = w * (ccc1 + cgg[rail] + cgg[pin]);
-    cdiv(0.0, w * (ccc1 - cgg[pin]), yggr, yggi, kr, ki);
+    yggi = w * (ccc1 + cg[rail] + cg[pin]);
+    cdiv(0.0, w * (ccc1 - cg[pin] + cgd[pin]), yggr, yggi, kr, ki);
 
     // (10) with k, with the 1/ro2 term of the pin device on the pin, loaded by LNA2's input and with
-    // rf1 returning the output to the gate:
-    // A1 = (k G + gm2 + 1/ro2) / (1/ro1 + 1/ro2 + 1/rf1 + Y_IN2 + G / (rf1 Y_gg)), G = gm1 + gm2 - 1/rf1
-    g1 = gm[rail] + gm[pin] - 1.0 / rf1;
-    nr = kr * g1 + gm[pin] + gds[pin];
-    ni = ki * g1;
-    cdiv(g1 / rf1, 0.0, yggr, yggi, tr, ti);
+    // y_fb returning the output to the gate:
+    // A1 = (k G + gm2 + 1/ro2) / (1/ro1 + 1/ro2 + 1/rf1 + Y_IN2 + G y_fb / Y_gg), G = gm1 + gm2 - 1/rf1
+    gr = gm[rail] + gm[pin] - 1.0 / rf1;
+    gi = w * (cdg[rail] + cdg[pin]);
+    cmul(kr, ki, gr, gi, nr, ni);
+    nr += gm[pin] + gds[pin];
+    ni += w * (cdg[pin] + cdd[pin]);
+    cmul(gr, gi, yfr, yfi, tr, ti);
+    cdiv(tr, ti, yggr, yggi, tr, ti);
     dr = gds[rail] + gds[pin] + 1.0 / rf1 + yin2r + tr;
-    di = w * (cwire + cdb[rail] + cdb[pin]) + yin2i + ti;
+    di = w * (cdd[rail] + cdd[pin] + cwire) + yin2i + ti;
     cdiv(nr, ni, dr, di, a1r, a1i);
 
     cmul(a1r, a1i, a2r, a2i, ar, ai);
-    if ($test$plusargs("model_debug"))
-      $display("debug upper %0d a1 %.4f a2 %.4f k %.4f yin2 %.3e %.3e yf %.3e %.3e", upper, $sqrt(a1r*a1r+a1i*a1i), $sqrt(a2r*a2r+a2i*a2i), $sqrt(kr*kr+ki*ki), yin2r, yin2i, f12r, f12i);
   endtask
 
   // WHOLE PATH
@@ -355,19 +369,26 @@ module bluvane_model (
   // sums both halves through its Cx pair.
   task automatic evaluate(input logic [5:0] word, low_word, input bit high_gain, input integer code,
                           input real freq, output real g_db, lna_db);
-    real w, ur, ui, lr, li, vr, vi, mr, mi, tr, ti, cu, cl;
+    real w, ur, ui, lr, li, vr, vi, mr, mi, tr, ti, cu, cl, rur, rui, rlr, rli;
     w = 2.0 * PI * freq;
     attenuator(w, code);
-    half(word, low_word, high_gain, 1, w, ur, ui);
-    half(word, low_word, high_gain, 0, w, lr, li);
+    // Node 0 follows the weighted mean of both stage outputs, so each stage is loaded by its own
+    // share; a few passes from equal shares settle it.
     cu = cx + cxpar_u;
     cl = cx + cxpar_l;
-    vr = (cu * ur + cl * lr) / (cu + cl);
-    vi = (cu * ui + cl * li) / (cu + cl);
+    rur = t0_r;  rui = t0_i;  rlr = t0_r;  rli = t0_i;
+    for (int pass = 0; pass < 6; pass++) begin
+      half(word, low_word, high_gain, 1, w, rur, rui, ur, ui);
+      half(word, low_word, high_gain, 0, w, rlr, rli, lr, li);
+      vr = (cu * ur + cl * lr) / (cu + cl);
+      vi = (cu * ui + cl * li) / (cu + cl);
+      cmul(vr, vi, t0_r, t0_i, mr, mi);
+      cdiv(mr, mi, ur, ui, rur, rui);
+      cdiv(mr, mi, lr, li, rlr, rli);
+    end
     lna_db = 20.0 * $log10(vr * vr + vi * vi) / 2.0;
     cmul(vr, vi, t0_r, t0_i, mr, mi);
     cmul(mr, mi, tatt_r, tatt_i, tr, ti);
-    if ($test$plusargs("model_debug")) $display("debug t0 %.4f tatt %.4f", $sqrt(t0_r*t0_r+t0_i*t0_i), $sqrt(tatt_r*tatt_r+tatt_i*tatt_i));
     g_db = 10.0 * $log10(tr * tr + ti * ti);
   endtask
 
