@@ -159,4 +159,4 @@ model-sweep: rtl $(BUILD)/model/sweep.vvp
 model-calibration: $(BUILD)/model/cal.vvp
 	vvp -n $< +model_params=$(MODEL_PARAMS) +sigma_db=$(MODEL_SIGMA_DB) +runs=$(MODEL_RUNS) +seed=1 \
 	  | tee $(BUILD)/model/calibration.txt
-	grep -q '^hits_fraction = ' $(BUILD)/model/calibration.txt
+	grep -q '^inside_fraction = ' $(BUILD)/model/calibration.txt

@@ -23,7 +23,7 @@ module bluvane_model_cal;
 
   always @(posedge cmp_clk) cmp_out <= (gain_db + offset_db > balance_db);
 
-  integer seed, runs, hits, draw, cycles, longest;
+  integer seed, runs, hits, draw, cycles;
   integer histogram [0:15];
   real low_db, high_db, total_db;
 
@@ -34,7 +34,6 @@ module bluvane_model_cal;
     #1;
     balance_db = model.param("balance_gain_db");
     hits = 0;
-    longest = 0;
     low_db = 1.0e9;
     high_db = -1.0e9;
     total_db = 0.0;
@@ -54,7 +53,6 @@ module bluvane_model_cal;
         if (cycles > 200) $fatal(1, "run %0d: no done after 200 cycles", run);
       end
       #1;
-      if (cycles > longest) longest = cycles;
       histogram[trim]++;
       total_db += gain_db;
       if (gain_db < low_db) low_db = gain_db;
@@ -68,8 +66,7 @@ module bluvane_model_cal;
     $display("calibrated_gain_min_db = %.3f", low_db);
     $display("calibrated_gain_max_db = %.3f", high_db);
     $display("calibrated_gain_mean_db = %.3f", total_db / runs);
-    $display("longest_cycles = %0d", longest);
-    $display("hits_fraction = %.4f", 1.0 * hits / runs);
+    $display("inside_fraction = %.4f", 1.0 * hits / runs);
     $finish;
   end
 endmodule
