@@ -152,11 +152,20 @@ def switch_lines():
             lines.append("XS%s a%s b%s g%s %s bluvane_lna2_%s wsw=%d\n" % (name, name, name, name, rails, kind, width))
             lines.append("VA%s a%s 0 dc %s ac 1\nVB%s b%s 0 dc %s\nVG%s g%s 0 dc %s\n" % (
                 name, name, channel, name, name, channel, name, name, gate))
-    # tap 0 of the attenuator at its drawn size, gate 0.88 of the way from VQ1 to VQ3, body on VQ1
-    lines.append("XTAP atap gtap btap btap sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6\n"
-                 "VATAP atap 0 dc {vdd/4} ac 1\nVBTAP btap 0 dc {vdd/4}\nVGTAP gtap 0 dc {0.69*vdd}\n")
+    # attenuator taps at their drawn size, body on VQ1: tap 0 with its gate 0.88 of the way from VQ1
+    # to VQ3, the others with theirs on VQ3
+    for name, gate in (("TAP", "{0.69*vdd}"), ("TAPN", "{0.75*vdd}")):
+        lines.append("X%s a%s g%s b%s b%s sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6\n"
+                     "VA%s a%s 0 dc {vdd/4} ac 1\nVB%s b%s 0 dc {vdd/4}\nVG%s g%s 0 dc %s\n" % (
+                         (name,) * 11 + (gate,)))
+    # an off tap, gate on VQ1 and driven from the bus, couples to its node through the gate and channel
+    lines.append("XTOFF dtoff gtoff stoff btoff sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6\n"
+                 "VDTOFF dtoff 0 dc {vdd/4} ac 1\nVSTOFF stoff 0 dc {vdd/4}\nVGTOFF gtoff 0 dc {vdd/4}\n"
+                 "VBTOFF btoff 0 dc {vdd/4}\n")
     lines.append("VDD VDD 0 {vdd}\n.control\nac lin 1 %g %g\n" % (FREQ, FREQ))
     lines.append("let value = 1/real(i(VBTAP))\necho \"ron_tap = $&value\"\n")
+    lines.append("let value = 1/real(i(VBTAPN))\necho \"ron_tapn = $&value\"\n")
+    lines.append("let value = (imag(i(VGTOFF)) + imag(i(VSTOFF)))/(2*pi*%g)\necho \"ctap_couple = $&value\"\n" % FREQ)
     for key in SWITCH_KINDS:
         lines.append("let value = 1/real(i(VB%son))\necho \"ron_%s = $&value\"\n" % (key, key))
         lines.append("let value = imag(i(VB%soff))/(2*pi*%g)\necho \"coff_%s = $&value\"\n" % (key, FREQ, key))
@@ -167,7 +176,9 @@ def switch_lines():
 def switches():
     """On-resistance and off capacitance of each kind of LNA2 feedback switch, simulated alone."""
     log = run("model_switches", switch_lines())
-    found = {"ron_tap": values(log, "ron_tap")[-1]}
+    found = {name: values(log, name)[-1] for name in ("ron_tap", "ron_tapn", "ctap_couple")}
+    if not found["ctap_couple"] > 0:
+        raise DeckError("an off tap couples to its node by %g F" % found["ctap_couple"])
     for key in SWITCH_KINDS:
         for name in ("ron_" + key, "coff_" + key):
             found[name] = values(log, name)[-1]
@@ -265,7 +276,7 @@ def attenuator_layout(netlist):
     """Extracted capacitances of the P-side ladder that the model names, and the tap-0 switch's name.
 
     A capacitor between neighbouring ladder nodes adds to their series pair (bridge), one between a
-    stage output and node 0 to that stage's Cx, one between a node and its own bootstrapped tap
+    node and the output bus couples them, one between a stage output and node 0 adds to that stage's Cx, one between a node and its own bootstrapped tap
     gate carries no signal, and every other one counts as a capacitor to ground. Each tap gate follows
     its node through the bootstrap capacitor, so what loads the gate loads the node. A schematic
     attenuator has none, so all of these come out zero.
@@ -280,7 +291,7 @@ def attenuator_layout(netlist):
         raise DeckError("%s holds no bluvane_atten" % netlist)
     ladder = ["n%dp" % k for k in range(6)]
     found = {name: 0.0 for name in ["cpar%d" % k for k in range(6)] + ["cbridge%d" % k for k in range(5)]
-             + ["cxpar_u", "cxpar_l", "cstage_u", "cstage_l", "cbus"]}
+             + ["cnodebus%d" % k for k in range(6)] + ["cxpar_u", "cxpar_l", "cstage_u", "cstage_l", "cbus"]}
     tap = None
     for line in body.group(0).splitlines():
         fields = line.split()
@@ -289,6 +300,9 @@ def attenuator_layout(netlist):
         if fields[0][0] in "Cc" and len(fields) >= 4:
             ends = [item.lower() for item in fields[1:3]]
             value = spice_number(fields[3])
+            if "outp" in ends and ends[ends.index("outp") - 1] in ladder:
+                found["cnodebus%s" % ends[ends.index("outp") - 1][1]] += value
+                continue
             for here, there in (ends, ends[::-1]):
                 if here in ladder:
                     k = ladder.index(here)
@@ -435,7 +449,8 @@ def main():
     for code in range(16):
         print("trim code %2d: high gain %.3f dB (transistors %.3f), low gain %.3f dB (transistors %.3f)" % (
             code, model[code], high[code], model[16 + code], low[code]), file=sys.stderr)
-    print("calibrated_code = %d, %.0f s" % (calibrated, time.time() - started), file=sys.stderr)
+    print("model bench took %.0f s" % (time.time() - started), file=sys.stderr)
+    print("calibrated_code = %d" % calibrated)
     print("gain_error_db = %.3f" % error)
     print("nf_db = %.3f" % figures[32][1])
     print("iip3_dbm = %.3f" % figures[32][2])

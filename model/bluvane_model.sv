@@ -74,9 +74,9 @@ module bluvane_model (
   real ron_hn, ron_hp, ron_ln, ron_lp, ron_cn, ron_cp;
   real coff_hn, coff_hp, coff_ln, coff_lp, coff_cn, coff_cp;
   real cj_hn, cj_hp, cj_ln, cj_lp, cj_cn, cj_cp;
-  real cx, cser, csh, csh5, cterm, cpar [0:5], cbridge [0:4];
+  real cx, cser, csh, csh5, cterm, cpar [0:5], cbridge [0:4], cnodebus [0:5];
   real cxpar_u, cxpar_l, cstage_u, cstage_l;
-  real ron_tap, ctap_on, ctap_off, cbus, cload, det_c, det_g, rload;
+  real ron_tap, ron_tapn, ctap_on, ctap_off, ctap_couple, cbus, cload, det_c, det_g, rload;
   real nf_cal_db, iip3_cal_dbm;
   integer cal_seg, hold_segl;
 
@@ -97,6 +97,7 @@ module bluvane_model (
       rseg_hi[i] = param($sformatf("rseg_hi%0d", i));
       rseg_lo[i] = param($sformatf("rseg_lo%0d", i));
       cpar[i] = param($sformatf("cpar%0d", i));
+      cnodebus[i] = param($sformatf("cnodebus%0d", i));
       if (i < 5) cbridge[i] = param($sformatf("cbridge%0d", i));
     end
     cxpar_u = param("cxpar_u");  cxpar_l = param("cxpar_l");
@@ -110,7 +111,8 @@ module bluvane_model (
     cx = param("cx");  cser = param("cser");  csh = param("csh");  csh5 = param("csh5");
     cterm = param("cterm");
     ron_tap = param("ron_tap");  cbus = param("cbus");  cload = param("cload");
-    ctap_on = param("ctap_on");  ctap_off = param("ctap_off");
+    ron_tapn = param("ron_tapn");
+    ctap_on = param("ctap_on");  ctap_off = param("ctap_off");  ctap_couple = param("ctap_couple");
     det_c = param("det_c");  det_g = param("det_g");  rload = param("rload");
     nf_cal_db = param("nf_cal_db");  iip3_cal_dbm = param("iip3_cal_dbm");
     cal_seg = param("cal_seg");
@@ -259,45 +261,55 @@ module bluvane_model (
   real tatt_r, tatt_i;      // load voltage over node 0
 
   task automatic attenuator(input real w, input integer code);
-    real ynode_r [0:5], ynode_i [0:5], yin_r, yin_i, ytap_r, ytap_i, zr, zi, tr, ti, ur, ui;
+    real ynode_r [0:5], ynode_i [0:5], vnode_r [0:5], vnode_i [0:5];
+    real yin_r, yin_i, ytap_r, ytap_i, zr, zi, tr, ti, nr, ni, ron;
+    // tap 0 has its gate below VQ3, so its own on-resistance
+    ron = code == 0 ? ron_tap : ron_tapn;
     yout_r = 2.0 / rload + det_g;
-    yout_i = w * (cload + cbus + det_c + ctap_on + 5.0 * ctap_off);
+    yout_i = w * (cload + cbus + det_c + ctap_on + 5.0 * (ctap_off + ctap_couple));
+    for (int k = 0; k < 6; k++) yout_i += w * cnodebus[k];
     cdiv(1.0, 0.0, yout_r, yout_i, zr, zi);
-    cdiv(1.0, 0.0, ron_tap + zr, zi, ytap_r, ytap_i);
-    // ladder admittance to ground at each node, from node 5 back to node 0
+    cdiv(1.0, 0.0, ron + zr, zi, ytap_r, ytap_i);
+    // ladder admittance to ground at each node, from node 5 back to node 0; every node is loaded by
+    // its coupling to the bus, which the selected node's tap shorts
     ynode_r[5] = 0.0;
-    ynode_i[5] = w * (csh5 + cterm + cpar[5]);
+    ynode_i[5] = w * (csh5 + cterm + cpar[5] + ctap_couple + cnodebus[5]);
     for (int k = 4; k >= 0; k--) begin
       if (code == k + 1) begin
         ynode_r[k + 1] += ytap_r;
-        ynode_i[k + 1] += ytap_i;
+        ynode_i[k + 1] += ytap_i - w * (ctap_couple + cnodebus[k + 1]);
       end
       cparallel(0.0, w * (2.0 * cser + cbridge[k]), ynode_r[k + 1], ynode_i[k + 1], yin_r, yin_i);
       ynode_r[k] = yin_r;
-      ynode_i[k] = yin_i + w * ((k == 0 ? 0.0 : csh) + cpar[k]);
+      ynode_i[k] = yin_i + w * ((k == 0 ? 0.0 : csh) + cpar[k] + ctap_couple + cnodebus[k]);
     end
     if (code == 0) begin
       ynode_r[0] += ytap_r;
-      ynode_i[0] += ytap_i;
+      ynode_i[0] += ytap_i - w * (ctap_couple + cnodebus[0]);
     end
     // node 0 takes both stage outputs of its side through a Cx each, with the extracted coupling
     // of each stage output to node 0 beside its Cx
     cdiv(0.0, w * (2.0 * cx + cxpar_u + cxpar_l), ynode_r[0], ynode_i[0] + w * (2.0 * cx + cxpar_u + cxpar_l),
          t0_r, t0_i);
-    // C-2C division from node 0 down to the selected node
-    tatt_r = 1.0;
-    tatt_i = 0.0;
-    for (int k = 0; k < code; k++) begin
+    // C-2C division from node 0 along the ladder
+    vnode_r[0] = 1.0;
+    vnode_i[0] = 0.0;
+    for (int k = 0; k < 5; k++) begin
       cdiv(0.0, w * (2.0 * cser + cbridge[k]), ynode_r[k + 1], ynode_i[k + 1] + w * (2.0 * cser + cbridge[k]), tr, ti);
-      cmul(tatt_r, tatt_i, tr, ti, ur, ui);
-      tatt_r = ur;
-      tatt_i = ui;
+      cmul(vnode_r[k], vnode_i[k], tr, ti, nr, ni);
+      vnode_r[k + 1] = nr;
+      vnode_i[k + 1] = ni;
     end
-    // tap switch into the bus
-    cdiv(1.0, 0.0, 1.0 + ron_tap * yout_r, ron_tap * yout_i, tr, ti);
-    cmul(tatt_r, tatt_i, tr, ti, ur, ui);
-    tatt_r = ur;
-    tatt_i = ui;
+    // The bus takes the selected node through the tap's on-resistance and every other node through
+    // its off tap's coupling and the extracted wiring between them, which sets the smallest steps.
+    nr = vnode_r[code] / ron;
+    ni = vnode_i[code] / ron;
+    for (int k = 0; k < 6; k++)
+      if (k != code) begin
+        nr -= w * (ctap_couple + cnodebus[k]) * vnode_i[k];
+        ni += w * (ctap_couple + cnodebus[k]) * vnode_r[k];
+      end
+    cdiv(nr, ni, 1.0 / ron + yout_r, yout_i, tatt_r, tatt_i);
   endtask
 
   // ONE HALF OF THE LNA

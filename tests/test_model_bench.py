@@ -17,7 +17,7 @@ class AttenuatorLayout(unittest.TestCase):
     def test_capacitors_are_sorted_by_what_they_join(self):
         found, tap = model.attenuator_layout(CELLS)
         expected = {"cpar0": 10e-15, "cbridge0": 5e-15, "cxpar_u": 2e-15, "cpar2": 4e-15, "cbus": 5e-15,
-                    "cstage_l": 7e-15, "cpar3": 1e-15, "cpar5": 1e-15}
+                    "cstage_l": 7e-15, "cpar3": 1e-15, "cpar5": 1e-15, "cnodebus3": 0.4e-15}
         for name, value in found.items():
             self.assertAlmostEqual(value, expected.get(name, 0.0), delta=1e-20, msg=name)
         self.assertEqual(tap, "xdut.xatt.x59.msky130_fd_pr__nfet_01v8")

@@ -13,6 +13,7 @@ Cw6 OUTP VQ1 5f
 Cw7 INLP VSS 7f
 Cw8 n3p n5p 1f
 Cw9 INLN n0n 9f
+Cw10 OUTP n3p 0.4f
 .ends
 * a second cell, whose capacitors are not the attenuator's
 .subckt other A B
