@@ -1,5 +1,4 @@
 import importlib.util
-import math
 import re
 import os
 import subprocess
@@ -47,8 +46,8 @@ DEVICE_SIZES = {
 }
 
 # FEEDBACK SWITCHES OF LNA2
-# One switch of each kind stands for its string: the widths are equal along a string and every
-# channel sits on its quarter point. fbn holds the NMOS switches (lower halves), fbp the PMOS ones.
+# One switch of each kind stands for its string, whose widths are equal. fbn holds the NMOS
+# switches (lower halves), fbp the PMOS ones.
 SWITCHES = {
     "hn": "xdut.xlna2.xflp.xs0.xm.msky130_fd_pr__nfet_01v8",
     "hp": "xdut.xlna2.xfup.xs0.xm.msky130_fd_pr__pfet_01v8",
@@ -174,7 +173,7 @@ def switch_lines():
 
 
 def switches():
-    """On-resistance and off capacitance of each kind of LNA2 feedback switch, simulated alone."""
+    """On-resistance and off capacitance of each kind of LNA2 feedback switch and of the taps, simulated alone."""
     log = run("model_switches", switch_lines())
     found = {name: values(log, name)[-1] for name in ("ron_tap", "ron_tapn", "ctap_couple")}
     if not found["ctap_couple"] > 0:
@@ -204,7 +203,8 @@ def device_ac_lines(bias):
             lines.append("VG%s g%s 0 dc %.6f%s\n" % (name, name, 1.65 + vgs, " ac 1" if drive == "g" else ""))
             lines.append("VD%s d%s 0 dc %.6f%s\n" % (name, name, 1.65 + vds, " ac 1" if drive == "d" else ""))
     lines.append(".control\nac lin 1 %g %g\n" % (FREQ, FREQ))
-    # i(V) runs into the device's terminal from the source's negative side, so its sign is turned
+    # ngspice gives a source's current from its positive node through it, so a current into the
+    # device's terminal reads negative
     for key in DEVICE_SIZES:
         for label, current, drive in (("gm", "D", "g"), ("gds", "D", "d"), ("cg", "G", "g"), ("cgd", "G", "d")):
             part = "real" if label in ("gm", "gds") else "imag"
@@ -243,29 +243,23 @@ def device_lines(prefix, names, fields):
 
 
 def operating_point(tap):
-    """Small-signal parameters of the amplifying devices and the switches, from the whole circuit's operating point.
+    """Bias of the amplifying devices, the switches' well junctions and the taps' drain junction.
 
     The feedback networks are AC-coupled at both ends, so the operating point is the same for every
-    segment word and mode. It is solved twice: every switch on (low-gain mode, both words 63) for
-    the on-resistances, then every switch off for the off capacitances.
+    segment word and mode.
     """
-    on_state = state(63, False, 0, 63)
-    body = [circuit(vddd="{vddd}"), on_state, ".control\nop\n",
+    body = [circuit(vddd="{vddd}"), state(63, False, 0, 63), ".control\nop\n",
             device_lines("dev", DEVICES, ("vgs", "vds")),
-            device_lines("on", {"tap": tap}, ("capbd",)),
+            device_lines("tap", {"zero": tap}, ("capbd",)),
             "".join("let value = @c.%s.cj[capacitance]\necho \"cj_%s = $&value\"\n" % (path.rsplit(".xm.", 1)[0], key)
-                    for key, path in SWITCHES.items())]
-    body += ["alterparam seg%d=0\nalterparam segl%d=0\n" % (bit, bit) for bit in range(6)]
-    body += ["alterparam att0=0\nalterparam att5=1\nalterparam mode=1\nreset\nop\n",
-             device_lines("off", {"tap": tap}, ("capbd",)), ".endc\n"]
+                    for key, path in SWITCHES.items()), ".endc\n"]
     log = run("model_op", "".join(body))
     found = {}
     for key in DEVICES:
         for field in ("vgs", "vds"):
             found["%s_%s" % (key, field)] = values(log, "dev_%s_%s" % (key, field))[-1]
-    # tap 0 on and its five neighbours off all hang on the bus by their drain junctions
-    found["ctap_on"] = abs(values(log, "on_tap_capbd")[-1])
-    found["ctap_off"] = abs(values(log, "off_tap_capbd")[-1])
+    # every tap, on or off, hangs on the bus by the same drain junction
+    found["ctap_on"] = found["ctap_off"] = abs(values(log, "tap_zero_capbd")[-1])
     for key in SWITCHES:
         found["cj_%s" % key] = values(log, "cj_%s" % key)[-1]
     return found
