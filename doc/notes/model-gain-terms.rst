@@ -11,8 +11,9 @@ extracted capacitances.
 
 Each row below is one version of the model, run against the transistors' AC gain at 600 MHz over
 the 16 trim codes in both modes (largest gap, schematic with the attenuator extracted). The
-first three columns come from the model bench's own runs of that version or from the same
-parameter decks applied by hand to the bench's transistor gains.
+figures come from the model bench's own runs of that version, or, where a version was not run
+whole, from its parameter decks applied by hand to the transistor gains of the bench's last run
+at that corner. The last two rows are the bench's own runs at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +51,13 @@ parameter decks applied by hand to the bench's transistor gains.
      - 0.51
    * - Every device's drain and gate admittances from its own AC run (gm, gds, cdg, cdd, cg, cgd)
      - 0.105
-     -
+     - 0.154
      - 0.225
+   * - Taps 1 to 5 with their own on-resistance (gate on VQ3), off taps and wiring coupling
+       their nodes to the bus
+     - 0.122
+     - 0.185
+     - 0.125
 
 The second row agreed by chance: its LNA was 0.6 dB low on the upper halves and its attenuator
 about 0.6 dB high. Once the stages were compared one by one with node voltages of the
