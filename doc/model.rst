@@ -42,7 +42,8 @@ Ports
      - input intercept, the corner's figure moved by the LNA's gain
 
 The outputs follow every change of the inputs in zero time. While any input bit is unknown (as
-before the logic leaves reset) the outputs keep their last values. An attenuator word that is not
+before the logic leaves reset) or ``freq_hz`` is still 0, the outputs keep their last values. A
+frequency outside 1 MHz to 10 GHz stops the simulation. An attenuator word that is not
 one-hot is reported with ``$error`` and gives -200 dB.
 
 The parameters are read at time 0 from the file named by ``+model_params=PATH``, one

@@ -419,8 +419,9 @@ module bluvane_model (
   end
 
   always @(seg or segl or mode or att or freq_hz or loaded) begin
-    // unknown inputs, as before the logic leaves reset, leave the outputs where they are
-    if (loaded && (^{seg, segl, mode, att}) !== 1'bx) begin
+    // Unknown inputs, as before the logic leaves reset, and a frequency not yet driven (0) leave
+    // the outputs where they are.
+    if (loaded && (^{seg, segl, mode, att}) !== 1'bx && freq_hz != 0.0) begin
       if (freq_hz < 1.0e6 || freq_hz > 10.0e9)
         $fatal(1, "bluvane_model: frequency %g Hz outside the model's range", freq_hz);
       code = -1;

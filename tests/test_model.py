@@ -97,6 +97,10 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(high[2] - low[2], -(high[0] - low[0]), places=6)
         self.assertGreater(low[0] - high[0], 1.0)
 
+    def test_frequency_outside_the_range_fails(self):
+        with self.assertRaises(modelcheck.ModelError):
+            self.gains(IDEAL, [(63, 0, 1, 0, 20e9)])
+
     def test_missing_file_fails(self):
         with self.assertRaises(modelcheck.ModelError):
             self.gains(os.path.join(self.folder, "absent.txt"), [(63, 0, 1, 0, 600e6)])
