@@ -30,7 +30,7 @@ Ports
      - one-hot attenuator code, ``att[0]`` is code 0
    * - ``freq_hz``
      - in (real)
-     - frequency, 1 MHz to 10 GHz accepted, 170 to 860 MHz checked
+     - frequency; 1 MHz to 10 GHz accepted, compared with the transistors from 170 to 860 MHz at tt
    * - ``gain_db``
      - out (real)
      - differential load voltage over pin voltage
@@ -88,8 +88,9 @@ and m7). The halves are solved one at a time and meet at node 0 of the attenuato
   8 kΩ across), the detector's input and the taps' drain junctions.
 
 Frequency enters only through the capacitances, so the poles are those of the named elements:
-the couplers and string junctions of LNA2, the gate and drain capacitances, the Cx and ladder
-units and the bus. Noise figure and IIP3 are the corner's figures at the calibrated trim code in
+the cross-coupling against the gate capacitance at LNA1's input, the couplers and string
+junctions of LNA2, the gate and drain capacitances, the Cx and ladder units and the bus. The
+source network and the pins' own capacitance drop out, because the gain is taken from the pins. Noise figure and IIP3 are the corner's figures at the calibrated trim code in
 high-gain mode at 600 MHz, from the nf and iip3 benches' own decks. The noise figure is given for
 every state. IIP3 is held constant at the LNA's output, so it falls by each dB of LNA gain above
 that of the calibrated state. The attenuator is passive and after the LNA, so it moves neither
