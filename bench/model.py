@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -400,8 +401,8 @@ def compile_model(folder):
     return vvp
 
 
-def parameters(words, calibrated, hold, nf_db, iip3_dbm):
-    """Every parameter of the model at this corner, from the block runs."""
+def parameters(words, calibrated, hold, nf_db):
+    """Every parameter of the model at this corner from the block runs, IIP3 aside."""
     layout, tap = attenuator_layout(environment()[2])
     params = passives()
     params.update(switches())
@@ -410,7 +411,6 @@ def parameters(words, calibrated, hold, nf_db, iip3_dbm):
     params["cwire"] = 10e-15   # the schematics' wire-load estimate on every stage output
     params.update(layout)
     params["nf_cal_db"] = nf_db
-    params["iip3_cal_dbm"] = iip3_dbm
     params["cal_seg"] = words[calibrated]
     params["hold_segl"] = hold
     return params
@@ -422,9 +422,12 @@ def main():
         folder = environment()[0]
         words, low_words, hold = read_table()
         high, low, calibrated, balance = transistor_gains(words, low_words, hold)
-        nf_db = noise_figure(words[calibrated])
-        iip3_dbm = intercept(words[calibrated])
-        params = parameters(words, calibrated, hold, nf_db, iip3_dbm)
+        # The IIP3 transient is two thirds of the bench, so it runs beside the other decks
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            iip3_run = pool.submit(intercept, words[calibrated])
+            nf_db = noise_figure(words[calibrated])
+            params = parameters(words, calibrated, hold, nf_db)
+            params["iip3_cal_dbm"] = iip3_run.result()
         params["balance_gain_db"] = balance
         path = os.path.join(folder, "model_params.txt")
         modelcheck.write_params(path, params, "bluvane_model parameters at this corner, written by bench/model.py")
