@@ -222,7 +222,7 @@ What the crossings show
 - The trim step error is over 0.1 dB at every crossing, as at the sign-off corners.
 
 The overload bench at ss_cold_high_supply (ss, -40 C, 3.45 V), where LNA1's clamp onsets sit
-highest against the rail, gives 1.868 V on LNA2's xfln.xs5 (|Vgs|, 170 MHz, trim 0, code 5)
+highest against the rail, gives 1.868 V on LNA2's xfln.xs5 (\|Vgs\|, 170 MHz, trim 0, code 5)
 and 1.835 V on LNA1's MN4N (trim 15), both met (overload bench run alone on this tree,
 schematic with the attenuator extracted). Before the earlier clamp onsets and LNA2's island
 holds the same states gave 1.914 V and 1.921 V.

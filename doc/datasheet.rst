@@ -1,26 +1,116 @@
 bluvane datasheet
 =================
 
-bluvane is the variable-gain RF input of a broadcast tuner: a differential two-stage LNA of
-stacked inverters on a 3.3 V rail with thin-oxide devices, a five-stage C-2C attenuator, and a
-calibration loop that trims the gain at 600 MHz to 20 dB. The attenuator is drawn, and every
-figure below simulates its capacitance extraction with the other blocks as schematics (junction
-areas and estimated wire loads), from ``signoff run signoff/bluvane.toml`` on the project's
-machine. The typical corner is tt, 3.3 V, 27 C; slow_cold is ss, 3.15 V, -40 C, high resistors
-and capacitors; fast_hot is ff, 3.45 V, 105 C, low resistors and capacitors. VDDD is 1.8, 1.75
-and 1.85 V.
+bluvane is the variable-gain RF input of a broadcast tuner for 170 to 860 MHz on SKY130: a
+differential two-stage LNA of stacked inverters on a 3.3 V rail with thin-oxide devices only, a
+five-stage C-2C attenuator (0 to -30 dB in 6 dB steps), and a calibration loop that trims the
+gain at 600 MHz to 20 dB at every corner. The loop consists of two matched envelope detectors, a
+StrongARM comparator and the synthesisable logic bluvane_cal, which searches a 4-bit trim of
+LNA2's feedback resistance against a reference tone.
+
+The attenuator is drawn. Unless a figure says otherwise it comes from the clean-clone
+``.ci/run`` of this tree (``signoff run signoff/bluvane.toml``), on the schematic with the
+attenuator's capacitance extraction, junction areas and estimated wire loads. Figures of the
+model come from model/bluvane_model.sv at the same corners.
+
+Block diagram
+-------------
+
+::
+
+    INP/INN ──► LNA1 ──► LNA2 ──► ATTEN ──► OUTP/OUTN ──► load
+    75 ohm       ▲        ▲ ▲ ▲      ▲           │
+                 │   MODE SEG SEGL  ATT[5:0]      ├──► ENVDET (output) ──┐
+            bias ladder   13 level   6 level      │                      ├──► COMP ──► CMPOUT
+            VQ1 VMID VQ3  shifters   shifters   REFP/REFN ─► ENVDET (ref) ┘      ▲
+                                                                                CMPCLK
+    CLK 40 MHz ──► bluvane_cal ──► SEG, SEGL, MODE, ATT, CMPCLK, BUSY, DONE, TRIM ◄── CMPOUT
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD
+     - VDDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 3.30 V
+     - 1.80 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 3.15 V
+     - 1.75 V
+     - -40 C
+     - high
+   * - fast_hot
+     - ff
+     - 3.45 V
+     - 1.85 V
+     - 105 C
+     - low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - VDD
+     - 3.15 V
+     - 3.30 V
+     - 3.45 V
+   * - VDDD (logic and digital inputs)
+     - 1.75 V
+     - 1.80 V
+     - 1.85 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - Signal frequency
+     - 170 MHz
+     -
+     - 860 MHz
+   * - Source, differential
+     -
+     - 75 ohm, 1 pF a side
+     -
+   * - Load, each side to ground and across
+     -
+     - 200 fF MIM, 8 kohm res_high_po
+     -
+   * - Calibration clock (CLK)
+     -
+     - 40 MHz
+     -
+   * - Supply ramp time, VDD or VDDD in either order
+     - 1 us
+     -
+     - 100 us
 
 Operation
 ---------
 
-The user sets MODE (1 for high gain), ATT[5:0] (one-hot tap, ATT0 for 0 dB) and starts a
-calibration with a 600 MHz pilot of about 20 mV peak across the pins and a reference tone of ten
-times that amplitude at REFP/REFN. While busy the logic forces high gain and tap 0, loads trim
-8, and searches the four trim bits MSB first, 11 clock cycles a bit. It finishes in 46 cycles of
-the 40 MHz clock. The search stops on the highest code whose output reads at or below the
-reference. The output detector's divider is 0.20 dB weaker than the reference detector's, half
-a step less the mean input match error at the codes the search reaches, which centres the
-result within half a step (doc/notes/calibration-reference.rst).
+The user sets MODE (1 for high gain) and ATT[5:0] (one-hot tap, ATT0 for 0 dB) through
+bluvane_cal's request inputs and starts a calibration with a 600 MHz pilot of about 20 mV peak
+across the pins and a reference tone of ten times that amplitude at REFP/REFN. While busy the
+logic forces high gain and tap 0, loads trim 8 and searches the four trim bits MSB first, 11
+clock cycles a bit. It finishes in 46 cycles and restores the requested mode and tap. The search
+stops on the highest code whose output reads at or below the reference. The output detector's
+divider is 0.20 dB weaker than the reference detector's, half a step less the mean input match
+error at the codes the search reaches, which centres the result within half a step.
 
 Ports
 -----
@@ -45,7 +135,8 @@ Ports
      - high-gain string's segment bits from bluvane_cal (1 shorts a segment), VDDD logic
    * - SEGL0 to SEGL5
      - in
-     - low-gain string's segment bits from bluvane_cal, held at 0 in high-gain mode, VDDD logic
+     - low-gain string's segment bits from bluvane_cal, held at their fixed word in high-gain
+       mode, VDDD logic
    * - MODE
      - in
      - 1 selects high gain, VDDD logic
@@ -57,76 +148,264 @@ Ports
      - comparator clock and decision (high when the output is larger), VDDD logic
    * - VDD, VDDD, VSS
      - supply
-     - 3.15 to 3.45 V; 1.75 to 1.85 V; ground
+     - 3.3 V analogue rail, 1.8 V logic rail, ground
 
-Trim tables
------------
-
-The trim code maps to the segment bits of both strings through two tables in
-rtl/bluvane_trim_pkg.sv. Codes 0 to 15 give high-gain words 62, 60, 58, 56, 54, 52, 49, 46,
-43, 40, 36, 29, 25, 19, 10 and 2, and low-gain words 59, 57, 55, 54, 52, 50, 48, 47, 45, 43, 40,
-38, 36, 33, 30 and 27 (doc/notes/trim-segments.rst).
-
-Performance
------------
-
-Figures from the ``.ci/run`` of this tree on a clean clone (schematic, attenuator extracted),
-except where a row names another run; worst corner first. Rows still open stand in
-signoff/pending.
+bluvane_cal (rtl/bluvane_cal.sv) runs on VDDD:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Specification
-     - Result
-   * - Calibrated gain at 600 MHz, attenuator code 0
-     - 20 +- 1 dB
-     - 19.53 dB at slow_cold (20.43 at tt, 20.09 at fast_hot); 20.32 to 20.86 dB over 8
-       mismatch samples at tt
-   * - Gain before calibration, trim 8, in the cal transient
+   * - Port
+     - Direction
+     - Description
+   * - clk, rst_n
+     - in
+     - 40 MHz clock; active-low reset
+   * - start
+     - in
+     - rising edge starts a calibration; synchronised, ignored while busy
+   * - mode_req, att_req[5:0]
+     - in
+     - requested gain mode and tap, passed through when not busy
+   * - cmp_out
+     - in
+     - comparator decision
+   * - seg[5:0], segl[5:0], mode, att[5:0]
+     - out
+     - to the analogue block's SEG, SEGL, MODE and ATT
+   * - cmp_clk
+     - out
+     - comparator clock, one pulse after each settling wait
+   * - busy, done, trim[3:0]
+     - out
+     - search running; search finished; the trim code reached
+
+Calibration
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - start accepted (two-stage synchroniser, rising edge)
+     - 2 to 3 cycles
+   * - each of the four trim bits: settling wait and comparator decision
+     - 11 cycles (9 cycles of settling, the detectors settle in 131 to 169 ns)
+   * - start to done
+     - 46.5 cycles of 40 MHz (cal bench, every corner), at most 48
+
+The pilot and the reference tone were moved together (the reference kept at ten times the
+pilot's matched pin amplitude) and the reference alone, in runs of the cal bench outside CI on
+this tree (schematic, attenuator extracted). The nominal pilot is 40 mV from the generator,
+about 20 mV peak across matched pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pilot from the generator
+     - Reference against nominal
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 10 mV (-12 dB)
+     - 0 dB
+     - 20.49 dB, trim 7
+     - not run
+     - not run
+   * - 20 mV (-6 dB)
+     - 0 dB
+     - 20.48 dB, trim 7
+     - 19.63 dB, trim 6
+     - 20.20 dB, trim 13
+   * - 40 mV (nominal, CI run)
+     - 0 dB
+     - 20.43 dB, trim 7
+     - 19.53 dB, trim 6
+     - 20.09 dB, trim 13
+   * - 80 mV (+6 dB)
+     - 0 dB
+     - 20.57 dB, trim 8
+     - 20.03 dB, trim 8
+     - 20.32 dB, trim 15
+   * - 160 mV (+12 dB)
+     - 0 dB
+     - 19.71 dB, trim 15
+     - not run
+     - not run
+   * - 40 mV
+     - -1 dB
+     - 19.54 dB, trim 5
+     - not run
+     - not run
+   * - 40 mV
+     - +1 dB
+     - **21.29 dB**, trim 9
+     - not run
+     - not run
+
+The calibration holds 20 +- 1 dB for pilots from 10 to 160 mV at tt and from 20 to 80 mV at
+the other two corners. The large pilots compress LNA2 and use up the trim range: the search
+ends on trim 15 at 160 mV and tt (18.74 dB at trim 8 against 20.84 dB at 40 mV) and at 80 mV
+and fast_hot (17.98 dB at trim 8 against 18.24 dB), so no larger pilot is supported there. The reference sets the target directly. At tt a reference 1 dB
+high moves the result to 21.29 dB, out of the window, and one 1 dB low to 19.54 dB, so the
+reference must stay less than 1 dB above ten times the pilot's matched pin amplitude.
+
+Electrical characteristics
+--------------------------
+
+Min, typical and max are over tt, slow_cold and fast_hot, with the corner of each extreme.
+Typical is tt. Figures come from the ``.ci/run`` of this tree (schematic, attenuator extracted)
+unless the row names the model or another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+   * - Calibrated gain
+     - 600 MHz, attenuator code 0, cal bench
+     - 19.53 dB (slow_cold)
+     - 20.43 dB
+     - 20.43 dB (tt)
+     - 19 to 21 dB
+   * - Calibrated gain under mismatch
+     - 8 samples at tt, cal bench
+     - 20.32 dB
+     -
+     - 20.86 dB
+     - 19 to 21 dB
+   * - Gain before calibration
+     - trim 8, cal bench just before the first decision
+     - 18.24 dB (fast_hot)
+     - 20.84 dB
+     - 20.84 dB (tt)
      - reported
-     - 18.24 dB at fast_hot (18.24 to 20.84)
-   * - Calibration time
-     - at most 48 cycles of 40 MHz
-     - 46.5 cycles
-   * - Noise figure, 600 MHz, maximum gain
+   * - Trim range above 20 dB
+     - trim 15, trim bench (AC)
+     - 1.20 dB (fast_hot)
+     - 4.27 dB
+     - 4.28 dB (slow_cold)
+     - at least 1.0 dB
+   * - Trim range below 20 dB
+     - trim 0, trim bench (AC)
+     - 2.73 dB (tt)
+     - 2.73 dB
+     - 4.81 dB (fast_hot)
+     - at least 1.0 dB
+   * - Trim step error
+     - largest gap of a step from 0.5 dB, trim bench
+     -
+     - 0.122 dB
+     - **0.217 dB** (fast_hot)
+     - at most 0.1 dB
+   * - Low-gain drop
+     - every trim code, trim bench
+     - 8.51 dB (fast_hot)
+     - 9.77 to 9.95 dB
+     - 11.13 dB (slow_cold)
+     - 8 to 12 dB
+   * - Noise figure
+     - 600 MHz, calibrated code and neighbours, nf bench (.noise)
+     - 4.11 dB (slow_cold)
+     - 4.68 dB
+     - 5.42 dB (fast_hot)
      - at most 5.5 dB
-     - 5.42 dB at fast_hot (4.11 to 5.42)
-   * - Noise figure, worst from 170 to 860 MHz
+   * - Noise figure, worst in band
+     - 170 to 860 MHz, nf bench
+     - 4.47 dB (slow_cold)
+     - 5.00 dB
+     - 5.82 dB (fast_hot, 170 MHz)
      - reported
-     - 5.82 dB at fast_hot, 170 MHz (4.47 to 5.82)
-   * - S11, 170 to 860 MHz
+   * - S11
+     - 170 to 860 MHz, s11 bench
+     - -13.44 dB (tt)
+     - -13.44 dB
+     - -12.17 dB (slow_cold)
      - at most -8 dB
-     - -12.17 dB at slow_cold (-13.44 to -12.17)
-   * - IIP3, 400 and 500 MHz tones, maximum gain
+   * - IIP3, high gain
+     - 400 and 500 MHz tones, calibrated code and neighbours, iip3 bench
+     - -9.77 dBm (fast_hot)
+     - -5.35 dBm
+     - -5.35 dBm (tt)
      - at least -10 dBm
-     - -9.77 dBm at fast_hot (-6.41 at slow_cold, -5.35 at tt)
-   * - IIP3, low-gain mode
+   * - IIP3, low gain
+     - as above, low-gain mode
+     - **-1.39 dBm** (slow_cold)
+     - 4.77 dBm
+     - 4.77 dBm (tt)
      - stretch, at least 0 dBm
-     - -1.39 dBm at slow_cold (1.39 at fast_hot, 4.77 at tt), open
-   * - Attenuator steps, codes 0 to 5, extracted
+   * - Attenuator steps 1 to 5
+     - 600 MHz, trim 8, extracted attenuator, atten bench
+     - 5.88 dB (step 1, slow_cold)
+     - 5.97 to 6.09 dB
+     - 6.17 dB (step 5, fast_hot)
      - 6.0 +- 0.5 dB
-     - 5.88 to 6.17 dB
-   * - Supply power at tt
-     - at most 30 mW
-     - 25.2 mW
-   * - Phase margin, LNA1 and LNA2 loops
-     - (project) at least 45 deg
-     - 63.5 and 67.0 deg at slow_cold (63.5 and 74.0 at tt)
-   * - Gain droop, 470 to 750 MHz
+   * - Gain droop
+     - 470 to 750 MHz, trim 8, droop bench
+     - 0.30 dB (tt)
+     - 0.30 dB
+     - 0.43 dB (fast_hot)
      - stretch, at most 1 dB
-     - 0.43 dB at fast_hot (0.30 to 0.43)
+   * - Supply power
+     - tt, pilot on, trim 8, power bench
+     -
+     - 25.2 mW
+     -
+     - at most 30 mW
+   * - Phase margin, LNA1 and LNA2
+     - every trim code in both modes, stability bench
+     - 63.5 and 67.0 deg (slow_cold)
+     - 63.5 and 74.0 deg
+     - 72.2 and 90.5 deg (fast_hot)
+     - at least 45 deg
+   * - Start-up
+     - stage outputs within 5 % of VDD after a 1 us ramp, startup bench
+     - 0.007 us (fast_hot)
+     - 0.014 us
+     - 0.022 us (slow_cold)
+     - at most 5 us
+   * - Calibration time
+     - start to done, cal bench
+     - 46.5 cycles
+     - 46.5 cycles
+     - 46.5 cycles
+     - at most 48 cycles
+   * - Detector chain offset
+     - 3 sigma of 30 mismatch samples at tt, offset bench
+     -
+     - 0.322 dB
+     -
+     - at most 0.35 dB
+   * - Model against the transistors
+     - gain at 600 MHz over 16 trim codes in both modes, model bench (model and schematic)
+     - 0.122 dB (tt)
+     - 0.122 dB
+     - 0.185 dB (slow_cold)
+     - at most 0.5 dB
+
+The logic's own figures come from runs with no corner: the self-checking bench around the model
+at tt (logic bench) finds 0 failures and takes at most 46 cycles from start to done, and the
+standard-cell flow on sky130hd (flow bench) routes bluvane_cal in 266 cells with 0 violations,
+with setup slacks of 13.25 ns (ss, 100 C, 1.60 V) and 14.25 ns (ff, -40 C, 1.95 V) and hold
+slacks of 0.374 ns and 0.156 ns at a 5 % derate. bluvane_cal has no reset synchroniser, so
+RST_N must be released in step with CLK; the flow times its release as a recovery check against
+CLK with the input delay of the flow's constraints.
 
 Device stress
 -------------
 
-Largest |Vgs|, |Vds| or |Vgd| of any MOS device of the IP (the bench's own kit buffers are set
-aside) from tools/stress.py; the limit is 1.89 V. The ramp bench runs VDD 0 to 3.45 V and back
-with VDDD on and off, and VDDD up and down with VDD at 3.45 V, in high-gain mode at trims 0, 8
-and 15 and in low-gain mode. The overload bench applies 0 dBm at 170, 600 and 860 MHz at the
-calibrated code and both neighbours, in low-gain mode and at trims 0 and 15, each at attenuator
-codes 0 and 5, until every period's peak has settled.
+The limit is 1.89 V on \|Vgs\|, \|Vds\| and \|Vgd\| of every MOS device of the IP (tools/stress.py;
+the benches' own kit buffers are set aside). The ramp bench runs VDD from 0 to 3.45 V and back
+with VDDD on and off, and VDDD up and down with VDD at 3.45 V, in 1 us and 100 us, in high-gain
+mode at trims 0, 8 and 15 and in low-gain mode. The overload bench applies 0 dBm at 170, 600
+and 860 MHz at the calibrated code and both neighbours, in low-gain mode and at trims 0 and 15,
+each at attenuator codes 0 and 5, until every period's peak has settled. During calibration the
+cal bench scans the detectors and the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +419,7 @@ codes 0 and 5, until every period's peak has settled.
      - 1.812 V
      - 1.861 V
      - 1.850 V
-     - LNA2's xflp.xs5 at slow_cold, a device of the drawn attenuator (x170) at fast_hot
+     - LNA2's xflp.xs5 (\|Vgs\|) at slow_cold
    * - 100 us supply ramps
      - 1.800 V
      - 1.770 V
@@ -156,11 +435,75 @@ codes 0 and 5, until every period's peak has settled.
      - 1.752 V
      - 1.673 V
      - MN4N and MP1P, held by the output clamps
-   * - Calibration running (detectors, comparator)
+   * - Calibration running
      - 1.810 V
-     - 1.778 V
+     - 1.777 V
      - 1.861 V
      - comparator
 
 Every stress row is met. At ss, -40 C and 3.45 V the 0 dBm input gives 1.868 V on LNA2 and
-1.835 V on LNA1 (doc/crossings.rst).
+1.835 V on LNA1 (crossings below). The worst device of each block over the three corners
+follows, with the corner where it occurs. xls0 to xls5, xlsl0 to xlsl5 and xlsm are LNA2's
+thirteen level shifters for SEG, SEGL and MODE, and xatt includes the attenuator's own six.
+The bias ladder has no MOS device. The calibration column covers the detectors and the
+comparator, the only blocks the cal bench saves.
+
+.. include:: stress_table.rst
+
+Trim tables
+-----------
+
+The trim code maps to the segment bits of both strings through two tables in
+rtl/bluvane_trim_pkg.sv. Codes 0 to 15 give high-gain words 62, 60, 58, 56, 54, 52, 49, 46,
+43, 40, 36, 29, 25, 19, 10 and 2, and low-gain words 59, 57, 55, 54, 52, 50, 48, 47, 45, 43, 40,
+38, 36, 33, 30 and 27.
+
+Plots
+-----
+
+Drawn by ``make plots`` (tools/plots.py) from the run folders of the ``.ci/run`` of this tree,
+and by layout/plot_layout.py from the attenuator's GDS.
+
+.. image:: plots/gain_frequency.png
+
+.. image:: plots/trim_gain.png
+
+.. image:: plots/nf.png
+
+.. image:: plots/s11.png
+
+.. image:: plots/calibration.png
+
+.. image:: plots/atten_layout.png
+
+Open items
+----------
+
+Every row below stands in signoff/pending with its reason.
+
+- The trim step error is 0.217 dB at fast_hot (0.122 at tt, 0.148 at slow_cold) against 0.1 dB.
+  The equal-resistance segment words leave 0.07 to 0.11 dB at one corner, and the gain per ohm
+  differs by about 13 % each way over the corners. Three attempts are recorded.
+- The low-gain IIP3 stretch row is missed: -1.39 dBm at slow_cold against 0 dBm.
+- Margins aimed at and not reached, with the rows themselves met: NF 5.42 dB against 5.2 dB,
+  IIP3 -9.77 dBm against -8 dBm, and 0 dBm stress 1.881 V against 1.85 V, all at fast_hot.
+- At the crossings the trim range above 20 dB is 0.66 dB at ff, 105 C, 3.15 V, the low-gain drop
+  falls to 7.83 dB at ff with high resistors and capacitors, and the detector slope to
+  14.6 mV/dB at ss with low ones.
+- The gain before calibration at slow_cold lies 0.26 dB under the AC gain at trim 8, against the
+  0.2 dB aimed at.
+- The level shifter's FOOT and FOOTB nodes have no DC path in the off leg, so at ss and -40 C
+  only leakage holds them.
+- The attenuator block bench's step 5 at fast_hot moves between 5.75 and 6.13 dB with the
+  solver's settings.
+- The model misses the transistors at attenuator code 5 by 0.21 dB and follows the LNA's gain
+  only for the low-gain IIP3.
+- Well junctions of the schematic blocks are linear capacitors estimated from the kit's diode
+  models, and LNA2's level shifters keep estimated wire loads.
+- ``.ci/run`` takes longer than the 30 minutes aimed at.
+
+Crossings
+---------
+
+.. include:: crossings.rst
+   :start-line: 3

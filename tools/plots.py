@@ -12,7 +12,7 @@ import nf  # noqa: E402
 import rawfile  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
-NOTE = "schematic"
+NOTE = "schematic, extracted attenuator"
 
 
 def run_folder(root, bench, corner):
@@ -68,7 +68,7 @@ def gain_frequency_plot(root, out):
             axis.plot(plot.scale.real / 1e6, gain, style, color="C%d" % code, label=label)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain, pins to load (dB)")
-    axis.set_title("Gain by attenuator code at trim 8, tt unless marked (%s, attenuator extracted)" % NOTE,
+    axis.set_title("Gain by attenuator code at trim 8, tt unless marked (%s)" % NOTE,
                    fontsize=8)
     axis.legend(fontsize=6, ncol=2)
     axis.grid(True, alpha=0.3)

@@ -51,6 +51,17 @@ Later changes
 - ``make test`` runs the two configurations side by side. The attenuator's DRC, LVS and
   extraction took the last minute of the CI run on their own.
 
+- The model bench runs its IIP3 transient beside its other decks: 1 min 50 s at tt alone
+  instead of about 2 min 30 s, with the same figures.
+
+With these and the model, logic and flow benches added, ``.ci/run`` on a clean clone with an
+empty HOME took 36 minutes and 257 CPU minutes on the otherwise idle machine. signoff's benches
+took 31.5 minutes and its three planted faults, which it runs one after another once every
+bench is done, 4 minutes (the model bench's fault alone 2.5). Three of the eleven cal runs
+again started after the first eight and ran beside the multi-threaded benches, at 18 minutes
+each against 7.5 for the first eight, but they ended six minutes before the last bench, so the
+run is now set by the total work rather than by one long run.
+
 Tried and left out
 ------------------
 

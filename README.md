@@ -22,10 +22,11 @@ Gain is the differential voltage at the load over that at the input pins.
 ## Results
 
 Every figure is from the schematic, with the attenuator simulated from its capacitance
-extraction, and comes from the `.ci/run` of this tree on a clean clone with an empty HOME (46
+extraction, and comes from the `.ci/run` of this tree on a clean clone with an empty HOME (36
 minutes on 8 cores, ending `SIGNOFF OPEN` for bluvane.toml, `SIGNOFF PASS` for
-bluvane_atten.toml and `138 passed, 0 failed`), unless the row names another run. The worst
-corner is given first. A row marked *pending* stands in signoff/pending with its reason.
+bluvane_atten.toml and `189 passed, 0 failed`), unless the row names another run. The model's
+row compares the model with the schematic. The worst corner is given first. A row marked
+*pending* stands in signoff/pending with its reason.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -54,19 +55,21 @@ corner is given first. A row marked *pending* stands in signoff/pending with its
 | Low-gain drop and steps (project rows) | 8 to 12 dB, monotonic | 8.51 to 11.13 dB, smallest low-gain step 0.27 dB | met |
 | Detector chain offset, 30 samples at tt (project row) | at most 0.35 dB, 3 sigma | 0.322 dB | met |
 | Chain balance and detector rows (project rows) | see signoff/bluvane.toml | balance -0.013 to 0.020 dB, slope 16.2 to 17.2 mV/dB, settling 131 to 169 ns | met |
-| Comparator rows (project rows) | see signoff/bluvane.toml | 0 errors, offset 0.055 mV, stress 1.861 V, 25.3 mV above VDDD and 22.2 mV below VSS at slow_cold | met |
+| Comparator rows (project rows) | see signoff/bluvane.toml | 0 errors, offset 0.056 mV, stress 1.861 V, 25.2 mV above VDDD and 21.4 mV below VSS at slow_cold | met |
 | Level shifters after supply ramps (project row) | 0 state errors | 0 | met |
 | Attenuator alone, step 5 (signoff/bluvane_atten.toml) | 5.7 to 6.3 dB | 5.75 dB at fast_hot (6.10 at tt, 6.09 at slow_cold); DRC clean, LVS matched, layout fault caught | met |
-| Model, logic bench, standard-cell flow | see the limits | not built yet | pending |
+| Model against transistors, gain at 600 MHz over 16 trim codes in both modes (model_gain) | at most 0.5 dB | 0.185 dB at slow_cold (0.122 at tt, 0.125 at fast_hot) | met |
+| Logic bench around the model, failures and longest calibration (no corner) | 0 failures, at most 48 cycles | 0 failures, 46 cycles | met |
+| Standard-cell flow of bluvane_cal on sky130hd (no corner) | 0 violations, no negative slack | 0 violations; setup 13.25 / 14.25 ns, hold 0.374 / 0.156 ns at the slow / fast corner, 5 % derate | met |
 
-The calibrated gain at tt is the same at reference phases of 0 and 90 degrees, and it stays at
-trim 7 for pilots of 30 and 40 mV and moves to trim 8 (20.81 dB) at 55 mV (cal bench at tt run
-alone, doc/notes/calibration-reference.rst). The crossings of the specification's ranges are in
-doc/crossings.rst.
+The calibrated gain stays within 20 +- 1 dB for pilots from 10 to 160 mV at tt and from 20 to
+80 mV at slow_cold and fast_hot, and moves out of it (21.29 dB) with a reference 1 dB above its
+nominal ratio (cal bench runs outside CI on this tree, in the datasheet). The crossings of the
+specification's ranges are in doc/crossings.rst.
 
-The plots in doc/plots were drawn by `make plots` (tools/plots.py) from the first circuit's runs
-(trim_gain.png, s11.png, calibration.png) and by layout/plot_layout.py from the attenuator's GDS
-(atten_layout.png).
+The plots in doc/plots were drawn by `make plots` (tools/plots.py) from the run folders of the
+`.ci/run` above and by layout/plot_layout.py from the attenuator's GDS; doc/stress_table.rst,
+the worst device of each block, was written by `make stress-table` from the same run.
 
 ## Blocks
 
@@ -81,6 +84,8 @@ The plots in doc/plots were drawn by `make plots` (tools/plots.py) from the firs
 | bluvane_comp | spice/bluvane_comp.spice | StrongARM latch and NAND SR latch |
 | bluvane_top | xschem/bluvane_top.sch | The blocks above and thirteen level shifters for MODE, SEG and SEGL, one symbol each, netlisted by make |
 | bluvane_cal | rtl/bluvane_cal.sv | Binary search of the 4-bit trim, MSB first, 46 cycles of 40 MHz; the high-gain and low-gain tables are in rtl/bluvane_trim_pkg.sv |
+| bluvane_model | model/bluvane_model.sv | Real-number model of the gain from the pins to the load against segment words, mode, attenuator code and frequency, with the corner's NF and IIP3; its parameters come from the model bench (doc/model.rst) |
+| flow | flow/run.sh | bluvane_cal through the stock OpenROAD flow on sky130hd and its timing at the slow and fast corners (doc/notes/logic-flow.rst) |
 
 Every MOS device is thin oxide (nfet_01v8, pfet_01v8 and their LVT variants); `make` fails if a
 thick-oxide device name appears in spice/ or xschem/.
@@ -88,7 +93,8 @@ thick-oxide device name appears in spice/ or xschem/.
 ## Using the repository
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45,
-xschem, Magic, KLayout, Icarus Verilog, Verilator, Yosys and the SKY130 PDK in `$PDK_ROOT`.
+xschem, Magic, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts in
+`$FLOW_HOME`, and the SKY130 PDK in `$PDK_ROOT`; `make plots` also needs matplotlib.
 `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which `make test`
 prints.
@@ -99,11 +105,14 @@ prints.
 | `make cal` | builds everything, then runs the whole circuit calibrating itself at typical and prints the calibrated gain |
 | `make test` | builds everything from source, runs the measurement tests, the logic tests and `signoff run` on each configuration in signoff/ (bluvane.toml and bluvane_atten.toml), prints signoff/pending, and ends with `N passed, N failed` |
 | `make crossings` | runs the blocks' short benches at six crossings of the specification's ranges (signoff/crossings/bluvane_crossings.toml), outside CI; doc/crossings.rst records them |
-| `make plots` | redraws the trim, S11 and calibration PNG files in doc/plots from the run folders of the last `signoff run` |
+| `make plots` | redraws the gain, trim, NF, S11 and calibration PNG files in doc/plots from the run folders of the last `signoff run` |
+| `make stress-table` | writes doc/stress_table.rst, the worst device of each block, from the logs of the last `signoff run` |
+| `make flow` | takes bluvane_cal through the standard-cell flow in build/flow |
+| `make model-params` | runs the model bench at tt and writes model/params_tt.txt, the parameters the logic bench uses |
+| `make model-sweep`, `make model-calibration` | the model's gain against code, mode, trim and frequency, and 1000 calibrations against drawn detector-chain offsets (doc/model.rst) |
 
 `.ci/run` installs what the build needs and calls `make test`. On a clean clone with an empty
-HOME and 8 cores it took 46 minutes and 302 CPU minutes, most of it in the eleven calibration
-transients (three corners and eight mismatch samples), which is over the 30 minutes aimed at
+HOME and 8 cores it took 36 minutes and 257 CPU minutes, which is over the 30 minutes aimed at
 (doc/notes/ci-run-time.rst).
 
 ## Benches
@@ -139,9 +148,18 @@ Notes on the benches that differ from a textbook setup:
   times the pilot's matched pin amplitude; nothing senses the pins.
 - Well junctions of the schematic blocks are linear capacitors (`CJ`) estimated from the kit's
   diode models, because those models stop the transient (doc/notes/well-junction-models.rst).
-- A planted slip (tests/faults/lna1_cross_coupling_own_side.patch) must make trim_range_up fail
-  at every corner, and a planted layout slip (tests/faults/atten_node0_over_bus.patch) the
-  attenuator's block_step5.
+- model runs the block decks that give the model its parameters at the corner, the transistors'
+  AC gain over 16 trim codes in both modes and the model in Icarus, and prints the largest gap.
+- logic (no corner) closes bluvane_cal's loop through the model at tt in Icarus
+  (tb/bluvane_cal_model_tb.sv): the untrimmed gain swept in 0.05 dB steps, back-to-back starts,
+  starts while busy, starts from low-gain mode and tap 3, resets in a search and the low-gain
+  table (doc/notes/logic-model-bench.rst).
+- flow (no corner) runs flow/run.sh and times the routed logic with one corner's Liberty loaded
+  at a time; the flow's own LVS is left out because it fails as installed.
+- Planted slips, each a patch applied to a copy: tests/faults/lna1_cross_coupling_own_side.patch
+  must make trim_range_up fail at every corner, tests/faults/lna2_segment5_length.patch
+  model_gain, tests/faults/cal_clears_next_bit.patch the logic bench, and the layout slip
+  tests/faults/atten_node0_over_bus.patch the attenuator's block_step5.
 
 Design notes, one per problem met, are in doc/notes; the reviews of the plan and of the first
 circuit are doc/design_review.rst; the crossings are doc/crossings.rst; the datasheet is
