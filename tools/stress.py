@@ -245,27 +245,23 @@ def within(transistors, prefixes):
     return chosen
 
 
-def from_files(listing, raws, which=None, prefixes=None):
-    transistors = within(read_listing(listing), prefixes)
-    records = []
+def labelled_plots(raws, which=None):
+    """(plot, label) for every plot of the raw files, or for the plot WHICH of each."""
     for path in raws:
         plots = rawfile.read(path)
         chosen = [rawfile.select(plots, which, path)] if which is not None else plots
         for plot in chosen:
-            label = f"{os.path.basename(path)} plot {plots.index(plot)}"
-            records.append(worst_in_plot(transistors, plot, label))
-    return worst_of(records)
+            yield plot, f"{os.path.basename(path)} plot {plots.index(plot)}"
+
+
+def from_files(listing, raws, which=None, prefixes=None):
+    transistors = within(read_listing(listing), prefixes)
+    return worst_of(worst_in_plot(transistors, plot, label) for plot, label in labelled_plots(raws, which))
 
 
 def blocks_from_files(listing, raws, which=None, prefixes=None):
     transistors = within(read_listing(listing), prefixes)
-    tables = []
-    for path in raws:
-        plots = rawfile.read(path)
-        chosen = [rawfile.select(plots, which, path)] if which is not None else plots
-        for plot in chosen:
-            tables.append(worst_by_block(transistors, plot, f"{os.path.basename(path)} plot {plots.index(plot)}"))
-    return merge_blocks(tables)
+    return merge_blocks(worst_by_block(transistors, plot, label) for plot, label in labelled_plots(raws, which))
 
 
 # COMMAND LINE
