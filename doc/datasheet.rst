@@ -188,10 +188,10 @@ Calibration
 
    * - Step
      - Time
-   * - start accepted (two-stage synchroniser, rising edge)
-     - 2 to 3 cycles
+   * - start accepted: START's rising edge through a two-flop synchroniser
+     - 2.5 cycles in the cal bench, whose START rises half a cycle before a clock edge
    * - each of the four trim bits: settling wait and comparator decision
-     - 11 cycles (9 cycles of settling, the detectors settle in 131 to 169 ns)
+     - 11 cycles (9 cycles of settling; the detectors settle in 131 to 169 ns, envdet bench)
    * - start to done
      - 46.5 cycles of 40 MHz (cal bench, every corner), at most 48
 
