@@ -55,9 +55,11 @@ Later changes
   instead of about 2 min 30 s, with the same figures.
 
 With these and the model, logic and flow benches added, ``.ci/run`` on a clean clone with an
-empty HOME took 36 minutes and 257 CPU minutes on the otherwise idle machine. signoff's benches
-took 31.5 minutes and its three planted faults, which it runs one after another once every
-bench is done, 4 minutes (the model bench's fault alone 2.5). Three of the eleven cal runs
+empty HOME took 36 minutes and 257 CPU minutes on the otherwise idle machine, and 39 minutes and
+273 CPU minutes in a second run of the same tree with one tool changed, which gave the same
+figures. In the first run signoff's benches took 31.5 minutes and its three planted faults,
+which it runs one after another once every bench is done, 4 minutes (the model bench's fault
+alone 2.5); in the second 33.5 and 4.6 minutes. Three of the eleven cal runs
 again started after the first eight and ran beside the multi-threaded benches, at 18 minutes
 each against 7.5 for the first eight, but they ended six minutes before the last bench, so the
 run is now set by the total work rather than by one long run.
@@ -77,3 +79,14 @@ Tried and left out
 - Ten points a decade instead of twenty in the stability bench took 13 % off its CPU time at
   slow_cold and moved LNA1's margin by 0.24 degrees. Most of its time goes into the sixteen
   operating points of each mode, so the sweep stays.
+
+What is left
+------------
+
+The benches' own cases are what the reviews asked for: eleven cal runs (three corners and the
+eight mismatch samples of cal_gain_mismatch), 36 overload states a corner (170, 600 and 860 MHz;
+the calibrated code, both neighbours, trims 0 and 15 and low-gain mode; attenuator codes 0 and
+5), 27 ramp sequences a corner, 30 offset samples, and every trim code in both modes for the
+phase margins. Each run now steps as coarsely as its figures allow, so about 260 to 270 CPU
+minutes remain, and 8 cores take more than 30 minutes over them. A shorter CI needs more cores
+or fewer cases in CI, and neither is decided here.

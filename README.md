@@ -22,7 +22,7 @@ Gain is the differential voltage at the load over that at the input pins.
 ## Results
 
 Every figure is from the schematic, with the attenuator simulated from its capacitance
-extraction, and comes from the `.ci/run` of this tree on a clean clone with an empty HOME (36
+extraction, and comes from the `.ci/run` of this tree on a clean clone with an empty HOME (39
 minutes on 8 cores, ending `SIGNOFF OPEN` for bluvane.toml, `SIGNOFF PASS` for
 bluvane_atten.toml and `189 passed, 0 failed`), unless the row names another run. The model's
 row compares the model with the schematic. The worst corner is given first. A row marked
@@ -112,8 +112,8 @@ prints.
 | `make model-sweep`, `make model-calibration` | the model's gain against code, mode, trim and frequency, and 1000 calibrations against drawn detector-chain offsets (doc/model.rst) |
 
 `.ci/run` installs what the build needs and calls `make test`. On a clean clone with an empty
-HOME and 8 cores it took 36 minutes and 257 CPU minutes, which is over the 30 minutes aimed at
-(doc/notes/ci-run-time.rst).
+HOME and 8 cores it took 39 minutes and 273 CPU minutes (36 minutes in the run before, with the
+same figures), which is over the 30 minutes aimed at (doc/notes/ci-run-time.rst).
 
 ## Benches
 
