@@ -190,12 +190,12 @@ def sources(probes):
     return [pair for pairs in probes.values() for pair in pairs]
 
 
-def cases(probes, stages):
+def cases(probes, stages, excitations=EXCITATIONS):
     """Every (stage, half, excitation) of STAGES with its signed probes."""
     found = []
     for (stage, half), pairs in probes.items():
         if stage in stages:
-            for excitation, sign in EXCITATIONS:
+            for excitation, sign in excitations:
                 found.append(((stage, half, excitation), list(zip(pairs, (1, sign)))))
     return found
 
@@ -208,7 +208,7 @@ def probe_cards(probes):
     return lines
 
 
-def control(probes, states, raw):
+def control(probes, states, raw, sweep=SWEEP, excitations=EXCITATIONS):
     """Control block with one AC run for each injection of every case in every state.
 
     STATES holds (label, parameters, stages), the first state's parameters being those of the netlist.
@@ -221,7 +221,7 @@ def control(probes, states, raw):
         if number:
             lines += ["alterparam %s=%s" % item for item in sorted(parameters.items())]
             lines.append("reset")
-        for key, signed in cases(probes, stages):
+        for key, signed in cases(probes, stages, excitations):
             active = dict(signed)
             vectors = " ".join("v(%s) i(vtian%d)" % (pair[0], everything.index(pair)) for pair, _ in signed)
             for injection in ("voltage", "current"):
@@ -229,13 +229,13 @@ def control(probes, states, raw):
                     sign = active.get(pair, 0)
                     lines.append("alter @vtian%d[acmag] = %d" % (index, sign if injection == "voltage" else 0))
                     lines.append("alter @itian%d[acmag] = %d" % (index, sign if injection == "current" else 0))
-                lines += [SWEEP, "write %s %s" % (raw, vectors), "destroy all"]
+                lines += [sweep, "write %s %s" % (raw, vectors), "destroy all"]
                 keys.append((label,) + key + (injection,))
     lines.append(".endc")
     return lines, keys
 
 
-def loop_margins(plots, keys, probes):
+def loop_margins(plots, keys, probes, excitations=EXCITATIONS):
     """Phase margin and unity-gain frequency by (state, stage, half, excitation)."""
     if len(plots) != len(keys):
         raise DeckError("raw file holds %d plots, %d expected" % (len(plots), len(keys)))
@@ -245,7 +245,7 @@ def loop_margins(plots, keys, probes):
         label, stage, half, excitation, injection = key
         if not plot.name.lower().startswith("ac"):
             raise DeckError("plot for %s is '%s', not an AC analysis" % (" ".join(key), plot.name))
-        signed = list(zip(probes[(stage, half)], (1, dict(EXCITATIONS)[excitation])))
+        signed = list(zip(probes[(stage, half)], (1, dict(excitations)[excitation])))
         voltage = sum(sign * plot.vector("v(%s)" % pair[0]) for pair, sign in signed) / len(signed)
         current = sum(sign * plot.vector("i(vtian%d)" % everything.index(pair)) for pair, sign in signed) / len(signed)
         runs.setdefault(key[:4], {})[injection] = (plot.scale, voltage, current)
@@ -261,19 +261,57 @@ def loop_margins(plots, keys, probes):
     return margins
 
 
-def simulate(name, netlist, bench, probes, states):
+def nodesets(listing):
+    """.nodeset cards for every circuit node of an operating point printed by 'print allv'.
+
+    Device-internal nodes (names with '#') are left out; any other line that is not
+    'node = number' fails.
+    """
+    cards = []
+    for line in listing.splitlines():
+        if not line.strip():
+            continue
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            raise DeckError("unreadable operating-point line: %r" % line)
+        node, value = match.groups()
+        if "#" in node:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise DeckError("operating-point value of %s is not a number: %r" % (node, value))
+        if not np.isfinite(number):
+            raise DeckError("operating-point value of %s is %s" % (node, value))
+        cards.append(".nodeset v(%s)=%.10g" % (node, number))
+    if not cards:
+        raise DeckError("the operating point lists no node voltage")
+    return cards
+
+
+def simulate(name, netlist, bench, probes, states, sweep=SWEEP, excitations=EXCITATIONS):
     """Run the probed circuit through every state in one ngspice process and return the margins."""
     folder = os.environ["SIGNOFF_DIR"]
     raw = name + ".raw"
-    if os.path.exists(os.path.join(folder, raw)):
-        os.remove(os.path.join(folder, raw))
-    lines, keys = control(probes, states, raw)
+    listing = name + "_op.txt"
+    for old in (raw, listing):
+        if os.path.exists(os.path.join(folder, old)):
+            os.remove(os.path.join(folder, old))
+    lines, keys = control(probes, states, raw, sweep, excitations)
     body = "".join(".param %s=%s\n" % item for item in sorted(states[0][1].items())) + bench
-    # Every AC run solves its operating point from scratch, and at slow_cold gmin stepping often takes
-    # over a thousand iterations. Letting Newton run to 400 iterations first costs the least over the corners.
-    body += ".option itl1=400 klu\n" + "\n".join(probe_cards(probes) + lines) + "\n"
+    # Every AC run solves its operating point from scratch. At slow_cold and fast_hot that took
+    # true gmin stepping, about 20 s a run; from nodesets at the first state's operating point,
+    # solved once here, Newton converges at once in every state.
+    body += ".option itl1=400 klu\n" + "\n".join(probe_cards(probes)) + "\n"
+    run(name + "_op", body + ".control\nop\nprint allv > %s\n.endc\n" % listing, netlist=netlist)
+    try:
+        with open(os.path.join(folder, listing)) as handle:
+            cards = nodesets(handle.read())
+    except OSError as error:
+        raise DeckError("operating point of %s: %s" % (name, error.strerror or error))
+    body += "\n".join(cards + lines) + "\n"
     run(name, body, netlist=netlist)
-    return loop_margins(rawfile.read(os.path.join(folder, raw)), keys, probes)
+    return loop_margins(rawfile.read(os.path.join(folder, raw)), keys, probes, excitations)
 
 
 # WORST LOOP
@@ -299,27 +337,33 @@ def parameters(word, high_gain):
     return found
 
 
+def netlists():
+    """Cells, top level and bench of the whole circuit as text, ready for probed()."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not folder or not netlist:
+        raise DeckError("not run by signoff: SIGNOFF_DIR or SIGNOFF_NETLIST unset")
+    with open(netlist) as handle:
+        cells = handle.read()
+    try:
+        with open(TOP) as handle:
+            top = handle.read()
+    except OSError as error:
+        raise DeckError("top-level netlist: %s (run make first)" % error)
+    with open(COMMON) as handle:
+        bench, count = re.subn(r"^\.include\s+build/xschem/bluvane_top\.spice[ \t]*\n", "", handle.read(),
+                               flags=re.M)
+    if count != 1:
+        raise DeckError("%s does not include the top-level netlist on a line of its own" % COMMON)
+    bench += "VDD VDD 0 {vdd}\nVDDD VDDD 0 {vddd}\nVGP GP SC dc 0 ac 0\nVGN SC GN dc 0 ac 0\n"
+    return cells, top, bench
+
+
 def main():
     try:
         folder = os.environ.get("SIGNOFF_DIR")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not folder or not netlist:
-            raise DeckError("not run by signoff: SIGNOFF_DIR or SIGNOFF_NETLIST unset")
+        cells, top, bench = netlists()
         words = trim_table()
-        with open(netlist) as handle:
-            cells = handle.read()
-        try:
-            with open(TOP) as handle:
-                top = handle.read()
-        except OSError as error:
-            raise DeckError("top-level netlist: %s (run make first)" % error)
-        with open(COMMON) as handle:
-            bench, count = re.subn(r"^\.include\s+build/xschem/bluvane_top\.spice[ \t]*\n", "", handle.read(),
-                                   flags=re.M)
-        if count != 1:
-            raise DeckError("%s does not include the top-level netlist on a line of its own" % COMMON)
-        bench += "VDD VDD 0 {vdd}\nVDDD VDDD 0 {vddd}\nVGP GP SC dc 0 ac 0\nVGN SC GN dc 0 ac 0\n"
-
         texts, probes = probed(cells, top, bench)
         copy = os.path.join(folder, "stability_netlist.spice")
         with open(copy, "w") as handle:

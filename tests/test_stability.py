@@ -104,6 +104,50 @@ class KnownLoopTest(unittest.TestCase):
         self.assertEqual(margins[("first", "pair", "both", "cm")], (180.0, None))
         self.assertEqual(margins[("second", "pair", "both", "dm")], (180.0, None))
 
+    def test_single_loop_with_own_sweep(self):
+        # with straight = adm and cross = 0 the P side's loop stands alone, so one probe reads it
+        loops = {"pair": ("pair", {"p": (("Rfbp", "gp"),)})}
+        single = (("se", 1),)
+        with tempfile.TemporaryDirectory(prefix="stability") as folder:
+            header = os.path.join(folder, "header.spice")
+            with open(header, "w") as handle:
+                handle.write("* no models\n")
+            texts, probes = stability.probed(read("stability_cells.sp"), read("stability_top.sp"),
+                                             BENCH_TEXT, loops, "chip")
+            netlist = os.path.join(folder, "probed.spice")
+            with open(netlist, "w") as handle:
+                handle.write(texts[0] + texts[1])
+            states = [("only", {"adm": "1000", "acm": "1000", "f2": "7.07e6"}, ("pair",))]
+            environment = {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": header}
+            with mock.patch.dict(os.environ, environment):
+                margins = stability.simulate("single", netlist, texts[2], probes, states,
+                                             "ac dec 20 1e3 1e9", single)
+
+        self.assertEqual(list(margins), [("only", "pair", "p", "se")])
+        value, unity = margins[("only", "pair", "p", "se")]
+        expected = two_pole(1000, 1e4, 7.07e6)
+        self.assertAlmostEqual(value, expected[0], delta=1.0)
+        self.assertAlmostEqual(unity / expected[1], 1.0, delta=0.02)
+
+    def test_nodesets_from_operating_point(self):
+        listing = ("outp = 1.6500000000e+00\n"
+                   "m.xdut.xm1.msky130_fd_pr__nfet_01v8#body = 7.6e-12\n"
+                   "\n"
+                   "xdut.gp = -2.5000000000e-01\n")
+        self.assertEqual(stability.nodesets(listing), [".nodeset v(outp)=1.65", ".nodeset v(xdut.gp)=-0.25"])
+
+    def test_nodesets_refuse_garbled_or_empty_listings(self):
+        for listing in ("outp = 1.65\nno value here\n", "outp = fast\n", "outp = nan\n", "", "m.x#body = 1\n"):
+            with self.assertRaises(stability.DeckError, msg=repr(listing)):
+                stability.nodesets(listing)
+
+    def test_sweep_and_excitations_reach_the_deck(self):
+        probes = {("pair", "p"): [("a", "b")]}
+        lines, keys = stability.control(probes, [("only", {}, ("pair",))], "x.raw", "ac dec 5 1e3 1e6", (("se", 1),))
+        self.assertEqual(keys, [("only", "pair", "p", "se", "voltage"), ("only", "pair", "p", "se", "current")])
+        self.assertEqual(lines.count("ac dec 5 1e3 1e6"), 2)
+        self.assertNotIn(stability.SWEEP, lines)
+
     def test_plot_count_must_match(self):
         probes = {("pair", "both"): [("a", "b"), ("c", "d")]}
         _, keys = stability.control(probes, [("only", {}, ("pair",))], "x.raw")
