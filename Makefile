@@ -11,7 +11,7 @@ IVERILOG := iverilog -g2012 -Wall
 RTL := rtl/bluvane_trim_pkg.sv rtl/bluvane_cal.sv
 THICK := g5v0|03v3|05v0|10v5|16v0|20v0
 
-.PHONY: all netlist rtl cosim thin layout test unit logic signoff cal pending plots stress-table crossings crossings-blocks crossings-overload flow clean
+.PHONY: all netlist rtl cosim thin layout test unit logic signoff cal pending plots stress-table crossings crossings-blocks crossings-overload crossings-cal flow clean
 
 all: thin netlist rtl cosim layout
 
@@ -132,8 +132,11 @@ CROSSINGS := signoff/crossings/bluvane_crossings.toml
 CROSSING_CORNERS := ss_hot,ss_cold_high_supply,ff_cold,ff_hot_low_supply,ss_low_rc,ff_high_rc
 CROSSING_BENCHES := trim s11 atten startup envdet comp lvlshift offset
 CROSSING_JOBS ?= 8
+# The calibration runs at every crossing of supply and temperature that no row of
+# signoff/bluvane.toml covers.
+CROSSING_CAL_CORNERS := ss_hot_high_supply,ss_cold_high_supply,ff_hot_low_supply,tt_cold_low_supply,tt_cold_high_supply,tt_hot_low_supply,tt_hot_high_supply
 
-crossings: crossings-blocks crossings-overload
+crossings: crossings-blocks crossings-overload crossings-cal
 
 crossings-blocks: all
 	mkdir -p $(BUILD)/crossings
@@ -144,6 +147,11 @@ crossings-overload: all
 	mkdir -p $(BUILD)/crossings
 	signoff sim -j $(CROSSING_JOBS) --out $(BUILD)/crossings/overload $(CROSSINGS) overload --corner ss_cold_high_supply \
 	  | tee $(BUILD)/crossings/overload.log
+
+crossings-cal: all
+	mkdir -p $(BUILD)/crossings
+	signoff sim -j $(CROSSING_JOBS) --out $(BUILD)/crossings/cal $(CROSSINGS) cal --corner $(CROSSING_CAL_CORNERS) \
+	  --samples 0 | tee $(BUILD)/crossings/cal.log
 
 clean:
 	rm -rf $(BUILD)

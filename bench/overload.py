@@ -60,13 +60,16 @@ def tone_deck(frequency, word, high_gain, code, saves):
     amplitude = half_peak()
     # The sines start at zero, and the transient starts from the operating point, which the
     # DC-coupled source leaves settled. Gear integration as in the ramp bench. Output on the
-    # step grid, so that every period is sampled at the same phases.
+    # step grid, so that every period is sampled at the same phases. With the level shifters'
+    # FOOT nodes (signoff/pending) and the rails' regulators, Newton fails within ngspice's
+    # default 100 iterations at slow_cold and true gmin stepping then failed in some states;
+    # with 400 iterations first it converges.
     return "".join([
         circuit(vddd="{vddd}"),
         "VGP GP SC dc 0 sin(0 %.6g %g)\nVGN SC GN dc 0 sin(0 %.6g %g)\n" % (amplitude, frequency, amplitude, frequency),
         state(word, high_gain, code),
         saves,
-        ".option method=gear interp klu\n",
+        ".option method=gear interp klu itl1=400\n",
     ])
 
 

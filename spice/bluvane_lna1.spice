@@ -1,14 +1,19 @@
 * bluvane_lna1
-.subckt bluvane_lna1 INP INN OUTUP OUTUN OUTLP OUTLN VMID VDD VSS
+.subckt bluvane_lna1 INP INN OUTUP OUTUN OUTLP OUTLN VTOP VBOT VMID VDD VSS
 
 * Well junctions are linear estimates (CJ), taken from the kit's parasitic diode models at
 * VDD/2 of reverse bias, because those models stall the transient in ngspice.
+
+* The stacks run between VTOP and VBOT, which bluvane_lnareg holds at the supply rails except
+* when the core current reaches its cap (cold corners), where both move in by the same amount.
+* The output clamps and their replicas stay on VDD and VSS.
 
 * UPPER HALF, P SIDE
 * 1.8 mA per stack at tt with about VDD/4 on each gate; LVT because the regular PMOS is nearly
 * off at ss, -40 C and 0.79 V. Short channels give the common-source devices, whose noise is
 * not cancelled, the most gm for the current.
-XMP1P OUTUP GUP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=10 ad=13 as=13 pd=114 ps=114
+XMP1P OUTUP GUP VTOP VTOP sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=10 ad=13 as=13 pd=114 ps=114
+CJ1P VTOP VSS 62f ; own n-well on VTOP
 * common-gate input device, isolated p-well on its source so VDD/2 of source-bulk bias does not eat its overdrive
 XMN2P OUTUP GUP INP INP sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=4 ad=5.2 as=5.2 pd=41 ps=41
 CJ2P INP VDD 59f
@@ -21,12 +26,14 @@ XCCUP GUP INN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * common-gate input device, own n-well on its source
 XMP3P OUTLP GLP INP INP sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=10 ad=13 as=13 pd=114 ps=114
 CJ3P INP VSS 62f
-XMN4P OUTLP GLP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=4 ad=5.2 as=5.2 pd=41 ps=41
+XMN4P OUTLP GLP VBOT VBOT sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=4 ad=5.2 as=5.2 pd=41 ps=41
+CJ4P VBOT VDD 59f ; isolated p-well on VBOT
 XRFLP OUTLP GLP VSS sky130_fd_pr__res_high_po w=0.35 l=23
 XCCLP GLP INN sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * UPPER HALF, N SIDE
-XMP1N OUTUN GUN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=10 ad=13 as=13 pd=114 ps=114
+XMP1N OUTUN GUN VTOP VTOP sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=10 ad=13 as=13 pd=114 ps=114
+CJ1N VTOP VSS 62f
 XMN2N OUTUN GUN INN INN sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=4 ad=5.2 as=5.2 pd=41 ps=41
 CJ2N INN VDD 59f
 XRFUN OUTUN GUN VSS sky130_fd_pr__res_high_po w=0.35 l=23
@@ -35,7 +42,8 @@ XCCUN GUN INP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * LOWER HALF, N SIDE
 XMP3N OUTLN GLN INN INN sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=10 ad=13 as=13 pd=114 ps=114
 CJ3N INN VSS 62f
-XMN4N OUTLN GLN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=4 ad=5.2 as=5.2 pd=41 ps=41
+XMN4N OUTLN GLN VBOT VBOT sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=4 ad=5.2 as=5.2 pd=41 ps=41
+CJ4N VBOT VDD 59f
 XRFLN OUTLN GLN VSS sky130_fd_pr__res_high_po w=0.35 l=23
 XCCLN GLN INP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 

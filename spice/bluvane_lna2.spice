@@ -1,19 +1,22 @@
 * bluvane_lna2
 .subckt bluvane_lna2 INUP INUN INLP INLN OUTUP OUTUN OUTLP OUTLN MODEN MODEP
 + SEGN0 SEGN1 SEGN2 SEGN3 SEGN4 SEGN5 SEGP0 SEGP1 SEGP2 SEGP3 SEGP4 SEGP5
-+ SEGLN0 SEGLN1 SEGLN2 SEGLN3 SEGLN4 SEGLN5 SEGLP0 SEGLP1 SEGLP2 SEGLP3 SEGLP4 SEGLP5 VQ1 VMID VQ3 VDD VSS
++ SEGLN0 SEGLN1 SEGLN2 SEGLN3 SEGLN4 SEGLN5 SEGLP0 SEGLP1 SEGLP2 SEGLP3 SEGLP4 SEGLP5 VTOP VBOT VQ1 VMID VQ3 VDD VSS
 
 * Well junctions are linear estimates (CJ) at their operating reverse bias, as in bluvane_lna1.
+* The stacks share the first stage's rails VTOP and VBOT, so the trip points still track.
 
 * UPPER HALVES
 * 1.5 mA per stack at tt. Each inverter is a 0.8 copy of the first stage's, same lengths and
 * ratio, so the trip points track over corners. The first stage's outputs are stiff at DC, so
 * any trip-point gap reaches these outputs multiplied by the open-loop gain of about 10.
 * 0.8 rather than 0.65 gives the 2 dB of untrimmed gain that centres the trim range.
-XMP5P OUTUP INUP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=8 ad=10.44 as=10.44 pd=92.9 ps=92.9
+XMP5P OUTUP INUP VTOP VTOP sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=8 ad=10.44 as=10.44 pd=92.9 ps=92.9
+CJ5P VTOP VSS 62f ; own n-well on VTOP
 XMN6P OUTUP INUP MID MID sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=4.18 as=4.18 pd=35.3 ps=35.3
 CJ6P MID VDD 60f
-XMP5N OUTUN INUN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=8 ad=10.44 as=10.44 pd=92.9 ps=92.9
+XMP5N OUTUN INUN VTOP VTOP sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=8 ad=10.44 as=10.44 pd=92.9 ps=92.9
+CJ5N VTOP VSS 62f
 XMN6N OUTUN INUN MID MID sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=4.18 as=4.18 pd=35.3 ps=35.3
 CJ6N MID VDD 60f
 XFUP OUTUP INUP MODEP SEGP0 SEGP1 SEGP2 SEGP3 SEGP4 SEGP5 SEGLP0 SEGLP1 SEGLP2 SEGLP3 SEGLP4 SEGLP5 VQ3 VSS bluvane_lna2_fbp
@@ -22,10 +25,12 @@ XFUN OUTUN INUN MODEP SEGP0 SEGP1 SEGP2 SEGP3 SEGP4 SEGP5 SEGLP0 SEGLP1 SEGLP2 S
 * LOWER HALVES
 XMP7P OUTLP INLP MID MID sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=8 ad=10.44 as=10.44 pd=92.9 ps=92.9
 CJ7P MID VSS 62f
-XMN8P OUTLP INLP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=4.18 as=4.18 pd=35.3 ps=35.3
+XMN8P OUTLP INLP VBOT VBOT sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=4.18 as=4.18 pd=35.3 ps=35.3
+CJ8P VBOT VDD 60f ; isolated p-well on VBOT
 XMP7N OUTLN INLN MID MID sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=8 ad=10.44 as=10.44 pd=92.9 ps=92.9
 CJ7N MID VSS 62f
-XMN8N OUTLN INLN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=4.18 as=4.18 pd=35.3 ps=35.3
+XMN8N OUTLN INLN VBOT VBOT sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=4.18 as=4.18 pd=35.3 ps=35.3
+CJ8N VBOT VDD 60f
 XFLP OUTLP INLP MODEN SEGN0 SEGN1 SEGN2 SEGN3 SEGN4 SEGN5 SEGLN0 SEGLN1 SEGLN2 SEGLN3 SEGLN4 SEGLN5 VQ1 VDD VSS bluvane_lna2_fbn
 XFLN OUTLN INLN MODEN SEGN0 SEGN1 SEGN2 SEGN3 SEGN4 SEGN5 SEGLN0 SEGLN1 SEGLN2 SEGLN3 SEGLN4 SEGLN5 VQ1 VDD VSS bluvane_lna2_fbn
 

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 400 80 400 {}
-L 4 -80 -20 -80 400 {}
-L 4 80 -20 80 400 {}
-T {@symname} -70 405 0 0 0.2 0.2 {}
+L 4 -80 440 80 440 {}
+L 4 -80 -20 -80 440 {}
+L 4 80 -20 80 440 {}
+T {@symname} -70 445 0 0 0.2 0.2 {}
 T {@name} -70 -40 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=INUP dir=in}
 L 4 -100 0 -80 0 {}
@@ -73,60 +73,66 @@ T {SEGP2} -75 354 0 0 0.15 0.15 {}
 B 5 -102.5 377.5 -97.5 382.5 {name=SEGP3 dir=in}
 L 4 -100 380 -80 380 {}
 T {SEGP3} -75 374 0 0 0.15 0.15 {}
-B 5 97.5 -2.5 102.5 2.5 {name=SEGP4 dir=in}
+B 5 -102.5 397.5 -97.5 402.5 {name=SEGP4 dir=in}
+L 4 -100 400 -80 400 {}
+T {SEGP4} -75 394 0 0 0.15 0.15 {}
+B 5 97.5 -2.5 102.5 2.5 {name=SEGP5 dir=in}
 L 4 80 0 100 0 {}
-T {SEGP4} 75 -6 0 1 0.15 0.15 {}
-B 5 97.5 17.5 102.5 22.5 {name=SEGP5 dir=in}
+T {SEGP5} 75 -6 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=SEGLN0 dir=in}
 L 4 80 20 100 20 {}
-T {SEGP5} 75 14 0 1 0.15 0.15 {}
-B 5 97.5 37.5 102.5 42.5 {name=SEGLN0 dir=in}
+T {SEGLN0} 75 14 0 1 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=SEGLN1 dir=in}
 L 4 80 40 100 40 {}
-T {SEGLN0} 75 34 0 1 0.15 0.15 {}
-B 5 97.5 57.5 102.5 62.5 {name=SEGLN1 dir=in}
+T {SEGLN1} 75 34 0 1 0.15 0.15 {}
+B 5 97.5 57.5 102.5 62.5 {name=SEGLN2 dir=in}
 L 4 80 60 100 60 {}
-T {SEGLN1} 75 54 0 1 0.15 0.15 {}
-B 5 97.5 77.5 102.5 82.5 {name=SEGLN2 dir=in}
+T {SEGLN2} 75 54 0 1 0.15 0.15 {}
+B 5 97.5 77.5 102.5 82.5 {name=SEGLN3 dir=in}
 L 4 80 80 100 80 {}
-T {SEGLN2} 75 74 0 1 0.15 0.15 {}
-B 5 97.5 97.5 102.5 102.5 {name=SEGLN3 dir=in}
+T {SEGLN3} 75 74 0 1 0.15 0.15 {}
+B 5 97.5 97.5 102.5 102.5 {name=SEGLN4 dir=in}
 L 4 80 100 100 100 {}
-T {SEGLN3} 75 94 0 1 0.15 0.15 {}
-B 5 97.5 117.5 102.5 122.5 {name=SEGLN4 dir=in}
+T {SEGLN4} 75 94 0 1 0.15 0.15 {}
+B 5 97.5 117.5 102.5 122.5 {name=SEGLN5 dir=in}
 L 4 80 120 100 120 {}
-T {SEGLN4} 75 114 0 1 0.15 0.15 {}
-B 5 97.5 137.5 102.5 142.5 {name=SEGLN5 dir=in}
+T {SEGLN5} 75 114 0 1 0.15 0.15 {}
+B 5 97.5 137.5 102.5 142.5 {name=SEGLP0 dir=in}
 L 4 80 140 100 140 {}
-T {SEGLN5} 75 134 0 1 0.15 0.15 {}
-B 5 97.5 157.5 102.5 162.5 {name=SEGLP0 dir=in}
+T {SEGLP0} 75 134 0 1 0.15 0.15 {}
+B 5 97.5 157.5 102.5 162.5 {name=SEGLP1 dir=in}
 L 4 80 160 100 160 {}
-T {SEGLP0} 75 154 0 1 0.15 0.15 {}
-B 5 97.5 177.5 102.5 182.5 {name=SEGLP1 dir=in}
+T {SEGLP1} 75 154 0 1 0.15 0.15 {}
+B 5 97.5 177.5 102.5 182.5 {name=SEGLP2 dir=in}
 L 4 80 180 100 180 {}
-T {SEGLP1} 75 174 0 1 0.15 0.15 {}
-B 5 97.5 197.5 102.5 202.5 {name=SEGLP2 dir=in}
+T {SEGLP2} 75 174 0 1 0.15 0.15 {}
+B 5 97.5 197.5 102.5 202.5 {name=SEGLP3 dir=in}
 L 4 80 200 100 200 {}
-T {SEGLP2} 75 194 0 1 0.15 0.15 {}
-B 5 97.5 217.5 102.5 222.5 {name=SEGLP3 dir=in}
+T {SEGLP3} 75 194 0 1 0.15 0.15 {}
+B 5 97.5 217.5 102.5 222.5 {name=SEGLP4 dir=in}
 L 4 80 220 100 220 {}
-T {SEGLP3} 75 214 0 1 0.15 0.15 {}
-B 5 97.5 237.5 102.5 242.5 {name=SEGLP4 dir=in}
+T {SEGLP4} 75 214 0 1 0.15 0.15 {}
+B 5 97.5 237.5 102.5 242.5 {name=SEGLP5 dir=in}
 L 4 80 240 100 240 {}
-T {SEGLP4} 75 234 0 1 0.15 0.15 {}
-B 5 97.5 257.5 102.5 262.5 {name=SEGLP5 dir=in}
+T {SEGLP5} 75 234 0 1 0.15 0.15 {}
+B 5 97.5 257.5 102.5 262.5 {name=VTOP dir=in}
 L 4 80 260 100 260 {}
-T {SEGLP5} 75 254 0 1 0.15 0.15 {}
-B 5 97.5 277.5 102.5 282.5 {name=VQ1 dir=inout}
+T {VTOP} 75 254 0 1 0.15 0.15 {}
+B 5 97.5 277.5 102.5 282.5 {name=VBOT dir=in}
 L 4 80 280 100 280 {}
-T {VQ1} 75 274 0 1 0.15 0.15 {}
-B 5 97.5 297.5 102.5 302.5 {name=VMID dir=inout}
+T {VBOT} 75 274 0 1 0.15 0.15 {}
+B 5 97.5 297.5 102.5 302.5 {name=VQ1 dir=inout}
 L 4 80 300 100 300 {}
-T {VMID} 75 294 0 1 0.15 0.15 {}
-B 5 97.5 317.5 102.5 322.5 {name=VQ3 dir=inout}
+T {VQ1} 75 294 0 1 0.15 0.15 {}
+B 5 97.5 317.5 102.5 322.5 {name=VMID dir=inout}
 L 4 80 320 100 320 {}
-T {VQ3} 75 314 0 1 0.15 0.15 {}
-B 5 97.5 337.5 102.5 342.5 {name=VDD dir=in}
+T {VMID} 75 314 0 1 0.15 0.15 {}
+B 5 97.5 337.5 102.5 342.5 {name=VQ3 dir=inout}
 L 4 80 340 100 340 {}
-T {VDD} 75 334 0 1 0.15 0.15 {}
-B 5 97.5 357.5 102.5 362.5 {name=VSS dir=in}
+T {VQ3} 75 334 0 1 0.15 0.15 {}
+B 5 97.5 357.5 102.5 362.5 {name=VDD dir=in}
 L 4 80 360 100 360 {}
-T {VSS} 75 354 0 1 0.15 0.15 {}
+T {VDD} 75 354 0 1 0.15 0.15 {}
+B 5 97.5 377.5 102.5 382.5 {name=VSS dir=in}
+L 4 80 380 100 380 {}
+T {VSS} 75 374 0 1 0.15 0.15 {}

@@ -46,10 +46,12 @@ C {lab_pin.sym} 400 20 0 0 {name=l_xlna1_INN lab=INN}
 C {lab_pin.sym} 400 40 0 0 {name=l_xlna1_OUTUP lab=U1P}
 C {lab_pin.sym} 400 60 0 0 {name=l_xlna1_OUTUN lab=U1N}
 C {lab_pin.sym} 400 80 0 0 {name=l_xlna1_OUTLP lab=L1P}
-C {lab_pin.sym} 600 0 0 1 {name=l_xlna1_OUTLN lab=L1N}
-C {lab_pin.sym} 600 20 0 1 {name=l_xlna1_VMID lab=VMID}
-C {lab_pin.sym} 600 40 0 1 {name=l_xlna1_VDD lab=VDD}
-C {lab_pin.sym} 600 60 0 1 {name=l_xlna1_VSS lab=VSS}
+C {lab_pin.sym} 400 100 0 0 {name=l_xlna1_OUTLN lab=L1N}
+C {lab_pin.sym} 600 0 0 1 {name=l_xlna1_VTOP lab=VTOP}
+C {lab_pin.sym} 600 20 0 1 {name=l_xlna1_VBOT lab=VBOT}
+C {lab_pin.sym} 600 40 0 1 {name=l_xlna1_VMID lab=VMID}
+C {lab_pin.sym} 600 60 0 1 {name=l_xlna1_VDD lab=VDD}
+C {lab_pin.sym} 600 80 0 1 {name=l_xlna1_VSS lab=VSS}
 C {bluvane_lna2.sym} 1000 0 0 0 {name=xlna2}
 C {lab_pin.sym} 900 0 0 0 {name=l_xlna2_INUP lab=U1P}
 C {lab_pin.sym} 900 20 0 0 {name=l_xlna2_INUN lab=U1N}
@@ -71,25 +73,27 @@ C {lab_pin.sym} 900 320 0 0 {name=l_xlna2_SEGP0 lab=SEGP0}
 C {lab_pin.sym} 900 340 0 0 {name=l_xlna2_SEGP1 lab=SEGP1}
 C {lab_pin.sym} 900 360 0 0 {name=l_xlna2_SEGP2 lab=SEGP2}
 C {lab_pin.sym} 900 380 0 0 {name=l_xlna2_SEGP3 lab=SEGP3}
-C {lab_pin.sym} 1100 0 0 1 {name=l_xlna2_SEGP4 lab=SEGP4}
-C {lab_pin.sym} 1100 20 0 1 {name=l_xlna2_SEGP5 lab=SEGP5}
-C {lab_pin.sym} 1100 40 0 1 {name=l_xlna2_SEGLN0 lab=SEGLN0}
-C {lab_pin.sym} 1100 60 0 1 {name=l_xlna2_SEGLN1 lab=SEGLN1}
-C {lab_pin.sym} 1100 80 0 1 {name=l_xlna2_SEGLN2 lab=SEGLN2}
-C {lab_pin.sym} 1100 100 0 1 {name=l_xlna2_SEGLN3 lab=SEGLN3}
-C {lab_pin.sym} 1100 120 0 1 {name=l_xlna2_SEGLN4 lab=SEGLN4}
-C {lab_pin.sym} 1100 140 0 1 {name=l_xlna2_SEGLN5 lab=SEGLN5}
-C {lab_pin.sym} 1100 160 0 1 {name=l_xlna2_SEGLP0 lab=SEGLP0}
-C {lab_pin.sym} 1100 180 0 1 {name=l_xlna2_SEGLP1 lab=SEGLP1}
-C {lab_pin.sym} 1100 200 0 1 {name=l_xlna2_SEGLP2 lab=SEGLP2}
-C {lab_pin.sym} 1100 220 0 1 {name=l_xlna2_SEGLP3 lab=SEGLP3}
-C {lab_pin.sym} 1100 240 0 1 {name=l_xlna2_SEGLP4 lab=SEGLP4}
-C {lab_pin.sym} 1100 260 0 1 {name=l_xlna2_SEGLP5 lab=SEGLP5}
-C {lab_pin.sym} 1100 280 0 1 {name=l_xlna2_VQ1 lab=VQ1}
-C {lab_pin.sym} 1100 300 0 1 {name=l_xlna2_VMID lab=VMID}
-C {lab_pin.sym} 1100 320 0 1 {name=l_xlna2_VQ3 lab=VQ3}
-C {lab_pin.sym} 1100 340 0 1 {name=l_xlna2_VDD lab=VDD}
-C {lab_pin.sym} 1100 360 0 1 {name=l_xlna2_VSS lab=VSS}
+C {lab_pin.sym} 900 400 0 0 {name=l_xlna2_SEGP4 lab=SEGP4}
+C {lab_pin.sym} 1100 0 0 1 {name=l_xlna2_SEGP5 lab=SEGP5}
+C {lab_pin.sym} 1100 20 0 1 {name=l_xlna2_SEGLN0 lab=SEGLN0}
+C {lab_pin.sym} 1100 40 0 1 {name=l_xlna2_SEGLN1 lab=SEGLN1}
+C {lab_pin.sym} 1100 60 0 1 {name=l_xlna2_SEGLN2 lab=SEGLN2}
+C {lab_pin.sym} 1100 80 0 1 {name=l_xlna2_SEGLN3 lab=SEGLN3}
+C {lab_pin.sym} 1100 100 0 1 {name=l_xlna2_SEGLN4 lab=SEGLN4}
+C {lab_pin.sym} 1100 120 0 1 {name=l_xlna2_SEGLN5 lab=SEGLN5}
+C {lab_pin.sym} 1100 140 0 1 {name=l_xlna2_SEGLP0 lab=SEGLP0}
+C {lab_pin.sym} 1100 160 0 1 {name=l_xlna2_SEGLP1 lab=SEGLP1}
+C {lab_pin.sym} 1100 180 0 1 {name=l_xlna2_SEGLP2 lab=SEGLP2}
+C {lab_pin.sym} 1100 200 0 1 {name=l_xlna2_SEGLP3 lab=SEGLP3}
+C {lab_pin.sym} 1100 220 0 1 {name=l_xlna2_SEGLP4 lab=SEGLP4}
+C {lab_pin.sym} 1100 240 0 1 {name=l_xlna2_SEGLP5 lab=SEGLP5}
+C {lab_pin.sym} 1100 260 0 1 {name=l_xlna2_VTOP lab=VTOP}
+C {lab_pin.sym} 1100 280 0 1 {name=l_xlna2_VBOT lab=VBOT}
+C {lab_pin.sym} 1100 300 0 1 {name=l_xlna2_VQ1 lab=VQ1}
+C {lab_pin.sym} 1100 320 0 1 {name=l_xlna2_VMID lab=VMID}
+C {lab_pin.sym} 1100 340 0 1 {name=l_xlna2_VQ3 lab=VQ3}
+C {lab_pin.sym} 1100 360 0 1 {name=l_xlna2_VDD lab=VDD}
+C {lab_pin.sym} 1100 380 0 1 {name=l_xlna2_VSS lab=VSS}
 C {bluvane_atten.sym} 1500 0 0 0 {name=xatt}
 C {lab_pin.sym} 1400 0 0 0 {name=l_xatt_INUP lab=U2P}
 C {lab_pin.sym} 1400 20 0 0 {name=l_xatt_INUN lab=U2N}
@@ -244,3 +248,16 @@ C {lab_pin.sym} 400 2140 0 0 {name=l_xcomp_CLK lab=CMPCLK}
 C {lab_pin.sym} 600 2100 0 1 {name=l_xcomp_OUT lab=CMPOUT}
 C {lab_pin.sym} 600 2120 0 1 {name=l_xcomp_VDDD lab=VDDD}
 C {lab_pin.sym} 600 2140 0 1 {name=l_xcomp_VSS lab=VSS}
+C {bluvane_lnaref.sym} 1000 2100 0 0 {name=xlnaref}
+C {lab_pin.sym} 900 2100 0 0 {name=l_xlnaref_IREF lab=IREF}
+C {lab_pin.sym} 900 2120 0 0 {name=l_xlnaref_VDDD lab=VDDD}
+C {lab_pin.sym} 1100 2100 0 1 {name=l_xlnaref_VSS lab=VSS}
+C {bluvane_lnareg.sym} 1500 2100 0 0 {name=xlnareg}
+C {lab_pin.sym} 1400 2100 0 0 {name=l_xlnareg_IREF lab=IREF}
+C {lab_pin.sym} 1400 2120 0 0 {name=l_xlnareg_VTOP lab=VTOP}
+C {lab_pin.sym} 1400 2140 0 0 {name=l_xlnareg_VBOT lab=VBOT}
+C {lab_pin.sym} 1400 2160 0 0 {name=l_xlnareg_VQ1 lab=VQ1}
+C {lab_pin.sym} 1600 2100 0 1 {name=l_xlnareg_VMID lab=VMID}
+C {lab_pin.sym} 1600 2120 0 1 {name=l_xlnareg_VQ3 lab=VQ3}
+C {lab_pin.sym} 1600 2140 0 1 {name=l_xlnareg_VDD lab=VDD}
+C {lab_pin.sym} 1600 2160 0 1 {name=l_xlnareg_VSS lab=VSS}
