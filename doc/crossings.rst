@@ -5,8 +5,10 @@ The three sign-off corners pair slow devices with cold, low supply and high pass
 devices with hot, high supply and low passives. We ran each block's short benches once more at
 the crossings of the specification's ranges that those corners leave out, with the corners
 defined in signoff/crossings/bluvane_crossings.toml and run by ``make -k crossings`` (schematic,
-attenuator extracted, no mismatch samples). VDDD follows VDD to the low or high end of its 3 %
-range.
+attenuator extracted, no mismatch samples), and the cal bench at every crossing of supply and
+temperature with tt, ss and ff devices. VDDD follows VDD to the low or high end of its 3 %
+range. The figures below come from the tree with the LNA core's current cap and the level
+shifters' FOOT leakers.
 
 .. list-table::
    :header-rows: 1
@@ -46,9 +48,73 @@ range.
      - 3.45 V
      - 105 C
      - high
+   * - ss_hot_high_supply (cal only)
+     - ss
+     - 3.45 V
+     - 105 C
+     - high
+   * - tt_cold_low_supply (cal only)
+     - tt
+     - 3.15 V
+     - -40 C
+     - typical
+   * - tt_cold_high_supply (cal only)
+     - tt
+     - 3.45 V
+     - -40 C
+     - typical
+   * - tt_hot_low_supply (cal only)
+     - tt
+     - 3.15 V
+     - 105 C
+     - typical
+   * - tt_hot_high_supply (cal only)
+     - tt
+     - 3.45 V
+     - 105 C
+     - typical
 
-Results
--------
+Calibrated gain
+---------------
+
+Calibrated gain at 600 MHz (cal bench) at the twelve crossings of supply and temperature, with
+the trim code where the search ended and the input match error 20 log10(0.5 / k) at that code,
+where k is the share of the generator's pilot across the pins. The cells marked * are rows of
+signoff/bluvane.toml (slow_cold, fast_hot and the three rows at the ends of the input match) and
+come from its signoff run; the others come from ``make crossings-cal``. At tt, 27 C and 3.3 V the
+gain is 20.27 dB (trim 7, +0.47 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - -40 C, 3.15 V
+     - -40 C, 3.45 V
+     - 105 C, 3.15 V
+     - 105 C, 3.45 V
+   * - ss, high R and C
+     - 19.50 dB, trim 6, -0.53 dB *
+     - 20.06 dB, trim 5, +0.04 dB
+     - 19.32 dB, trim 6, -0.58 dB *
+     - 20.06 dB, trim 5, -0.00 dB
+   * - tt
+     - 20.21 dB, trim 8, +0.12 dB
+     - 20.28 dB, trim 8, +0.17 dB
+     - 19.86 dB, trim 9, -0.21 dB
+     - 20.22 dB, trim 8, +0.23 dB
+   * - ff, low R and C
+     - 20.28 dB, trim 12, +0.21 dB *
+     - 20.38 dB, trim 12, +0.26 dB *
+     - 19.91 dB, trim 14, -0.16 dB
+     - 20.07 dB, trim 13, +0.19 dB *
+
+Every crossing lies within 19 to 21 dB. The slow corners at 3.15 V run under the core's current
+cap and keep the largest match error, so ss at 105 C and 3.15 V sets the low end. The search
+takes 46.5 cycles everywhere, and the comparator and detectors see at most 1.875 V while it
+runs (ss_cold_high_supply).
+
+Block benches
+-------------
 
 Figures outside a row's limit are in bold. The rows are the ones of signoff/bluvane.toml.
 
@@ -63,75 +129,75 @@ Figures outside a row's limit are in bold. The rows are the ones of signoff/bluv
      - ss_low_rc
      - ff_high_rc
    * - Gain at trim 8 (dB)
-     - 20.56
-     - 22.77
-     - 20.41
-     - 17.84
-     - 17.89
-     - 20.30
+     - 20.53
+     - 21.66
+     - 18.58
+     - 17.68
+     - 17.87
+     - 20.06
    * - trim_range_up (dB), at least 1.0
-     - 3.69
-     - 6.37
-     - 3.55
-     - **0.66**
-     - 1.79
-     - 2.84
+     - 3.68
+     - 5.35
+     - 2.02
+     - **0.54**
+     - 1.76
+     - 2.54
    * - trim_range_down (dB), at least 1.0
-     - 3.31
-     - 1.36
-     - 3.09
-     - 5.33
-     - 6.01
-     - 2.79
+     - 3.38
+     - 2.61
+     - 5.20
+     - 5.36
+     - 6.04
+     - 3.13
    * - trim_step_error (dB), at most 0.1
-     - **0.286**
-     - **0.170**
-     - **0.161**
-     - **0.225**
-     - **0.201**
-     - **0.332**
+     - **0.262**
+     - **0.195**
+     - **0.134**
+     - **0.198**
+     - **0.203**
+     - **0.347**
    * - low_gain_drop_min (dB), at least 8
-     - 9.77
-     - 10.29
-     - 8.83
-     - 8.68
-     - 10.44
-     - **7.83**
+     - 9.80
+     - 10.64
+     - 9.52
+     - 8.66
+     - 10.45
+     - **7.96**
    * - low_gain_drop_max (dB), at most 12
-     - 10.60
-     - 10.56
-     - 9.21
-     - 9.00
-     - 11.24
-     - 9.07
+     - 10.61
+     - 10.97
+     - 10.00
+     - 9.03
+     - 11.25
+     - 9.26
    * - S11 (dB), at most -8
-     - -11.42
-     - -13.45
-     - -12.61
-     - -12.91
-     - -13.55
-     - -11.62
+     - -11.39
+     - -13.02
+     - -13.78
+     - -12.84
+     - -13.52
+     - -11.48
    * - Smallest attenuator step (dB), 5.5 to 6.5
-     - 5.69
-     - 5.95
+     - 5.75
+     - 5.94
      - 6.06
-     - 5.89
+     - 6.01
      - 6.02
-     - 5.74
+     - 5.89
    * - Largest attenuator step (dB), 5.5 to 6.5
-     - 6.08
+     - 6.11
      - 6.09
      - 6.12
-     - 6.20
-     - 6.13
      - 6.16
+     - 6.13
+     - 6.10
    * - startup (us), at most 5
      - 0.022
      - 0.018
-     - 0.007
+     - **fails**
      - 0.010
      - 0.012
-     - 0.016
+     - 3.48
    * - detector_slope (mV/dB), at least 15
      - 15.5
      - 18.6
@@ -163,9 +229,9 @@ Figures outside a row's limit are in bold. The rows are the ones of signoff/bluv
    * - chain_balance (dB), -0.1 to 0.1
      - -0.013
      - -0.013
-     - 0.052
+     - 0.053
      - 0.020
-     - 0.052
+     - 0.053
      - -0.045
    * - comp_errors, 0
      - 0
@@ -182,18 +248,18 @@ Figures outside a row's limit are in bold. The rows are the ones of signoff/bluv
      - 1.781
      - 1.858
    * - comp_above_vddd (mV), at most 40
-     - 9.5
+     - 9.4
      - 18.6
-     - 13.1
+     - 12.8
      - 10.3
-     - 30.9
+     - 30.8
      - 8.1
    * - comp_below_vss (mV), at most 40
-     - 6.4
-     - 13.3
-     - 10.0
-     - 7.6
-     - 28.8
+     - 6.2
+     - 13.0
+     - 9.4
+     - 7.2
+     - 27.5
      - 5.2
    * - ramp_state_errors, 0
      - 0
@@ -203,28 +269,37 @@ Figures outside a row's limit are in bold. The rows are the ones of signoff/bluv
      - 0
      - 0
 
+The startup bench also ran at the five calibration-only crossings: 0.019 us at ss, 105 C,
+3.45 V, 0.015 and 4.01 us with tt at -40 C and 3.15 or 3.45 V, and 0.016 and 0.013 us with tt
+at 105 C.
 
 What the crossings show
 -----------------------
 
-- The calibration range is short at ff_hot_low_supply: trim 15 gives 0.66 dB above 20 dB, so the
-  search still reaches 20 dB but with less than the 1 dB of range the trim rows ask for. The
-  gain at trim 8 (17.84 dB) sits at the low edge of the 17.75 to 23.25 dB window, and so does
-  ss_low_rc (17.89 dB).
-- At ff_high_rc the low-gain drop falls to 7.83 dB at one code, under the 8 dB of the low-gain
+- At ff_cold the startup bench fails: LNA2's lower outputs settle at 1.079 V, outside their
+  window of VDD/4 +- 5 % of VDD (0.69 to 1.035 V). The current cap binds hardest there and
+  raises VBOT to 0.27 V, and those inverters trip at 0.56 of the way from VBOT to VMID. Before
+  the cap the same bench read 0.007 us.
+- Where the cap binds, the regulators take hold only 3 to 4.5 us after the ramp, once the
+  mirrored currents behind the reference's 1 us low-pass have risen, and the rails then step.
+  That sets the startup figure at ff_high_rc (3.48 us) and at tt, -40 C, 3.45 V (4.01 us),
+  both within the 5 us row.
+- The calibration range is short at ff_hot_low_supply: trim 15 gives 0.54 dB above 20 dB, so
+  the search still reaches 20 dB (19.91 dB at trim 14) but with less than the 1 dB of range
+  the trim rows ask for. The gain at trim 8 (17.68 dB) lies under the 17.75 to 23.25 dB window,
+  and ss_low_rc (17.87 dB) sits at its low edge.
+- At ff_high_rc the low-gain drop falls to 7.96 dB at one code, under the 8 dB of the low-gain
   table's rows.
 - At ss_low_rc the detector slope falls to 14.6 mV/dB. The chain's balance (0.05 dB) and the
-  comparator's highest node (30.9 mV above VDDD) are met there since the 0.20 dB skew and the
-  comparator's drain capacitors.
+  comparator's highest node (30.8 mV above VDDD) are met there.
 - Every level shifter ends in its state after the supply ramps at every crossing, since the
   shifter's latch nodes carry their power-up capacitors (doc/notes/lvlshift-supply-ramps.rst).
 - The detectors settle within 225 ns at every crossing, but at ss_hot with only 0.2 ns to spare.
 - The trim step error is over 0.1 dB at every crossing, as at the sign-off corners.
 
 The overload bench at ss_cold_high_supply (ss, -40 C, 3.45 V), where LNA1's clamp onsets sit
-highest against the rail, gives 1.868 V on LNA2's xfln.xs5 (\|Vgs\|, 170 MHz, trim 0, code 5)
-and 1.835 V on LNA1's MN4N (trim 15), both met (overload bench run alone on this tree,
-schematic with the attenuator extracted). Before the earlier clamp onsets and LNA2's island
-holds the same states gave 1.914 V and 1.921 V.
+highest against the rail, gives 1.867 V on LNA2's xfln.xs5 (\|Vgs\|, 170 MHz, trim 0, code 5)
+and 1.843 V on LNA1's MCLN (\|Vds\|, 170 MHz, trim 15, code 0), both met (``make
+crossings-overload``).
 
 Each miss above stands in signoff/pending under a key of its own.

@@ -25,6 +25,7 @@ Block diagram
             VQ1 VMID VQ3  shifters   shifters   REFP/REFN ─► ENVDET (ref) ┘      ▲
                                                                                 CMPCLK
     CLK 40 MHz ──► bluvane_cal ──► SEG, SEGL, MODE, ATT, CMPCLK, BUSY, DONE, TRIM ◄── CMPOUT
+    LNAREF (I_ref on VDDD) ──► LNAREG ──► VTOP, VBOT: the rails of LNA1's and LNA2's stacks
 
 Corners
 -------
@@ -112,6 +113,13 @@ stops on the highest code whose output reads at or below the reference. The outp
 divider is 0.20 dB weaker than the reference detector's, half a step less the mean input match
 error at the codes the search reaches, which centres the result within half a step.
 
+The calibration is referred to the real pins, so the first stage's input match enters the
+calibrated gain one for one. bluvane_lnareg therefore caps the current of LNA1's and LNA2's
+stacks at 630 I_ref, with I_ref from bluvane_lnaref rising about as the square of the absolute
+temperature, which holds the input impedance where the stacks would run strongest (cold, fast
+devices, high supply). Where the stacks run under the cap both pass devices are fully on and the
+stacks see VDD and VSS within about 10 mV (doc/notes/first-stage-current-cap.rst).
+
 Ports
 -----
 
@@ -197,8 +205,9 @@ Calibration
 
 The pilot and the reference tone were moved together (the reference kept at ten times the
 pilot's matched pin amplitude) and the reference alone, in runs of the cal bench outside CI on
-this tree (schematic, attenuator extracted). The nominal pilot is 40 mV from the generator,
-about 20 mV peak across matched pins.
+this tree (``signoff sim`` with ``--at pilot=...`` or ``--at refscale=...``, schematic,
+attenuator extracted). The nominal pilot is 40 mV from the generator, about 20 mV peak across
+matched pins.
 
 .. list-table::
    :header-rows: 1
@@ -210,46 +219,47 @@ about 20 mV peak across matched pins.
      - fast_hot
    * - 10 mV (-12 dB)
      - 0 dB
-     - 20.49 dB, trim 7
+     - 20.34 dB, trim 7
      - not run
      - not run
    * - 20 mV (-6 dB)
      - 0 dB
-     - 20.48 dB, trim 7
-     - 19.63 dB, trim 6
-     - 20.20 dB, trim 13
+     - 20.33 dB, trim 7
+     - 19.60 dB, trim 6
+     - 20.18 dB, trim 13
    * - 40 mV (nominal, CI run)
      - 0 dB
-     - 20.43 dB, trim 7
-     - 19.53 dB, trim 6
-     - 20.09 dB, trim 13
+     - 20.27 dB, trim 7
+     - 19.50 dB, trim 6
+     - 20.07 dB, trim 13
    * - 80 mV (+6 dB)
      - 0 dB
-     - 20.57 dB, trim 8
-     - 20.03 dB, trim 8
-     - 20.32 dB, trim 15
+     - 20.41 dB, trim 8
+     - 19.99 dB, trim 8
+     - 20.30 dB, trim 15
    * - 160 mV (+12 dB)
      - 0 dB
-     - 19.71 dB, trim 15
+     - 19.52 dB, trim 15
      - not run
      - not run
    * - 40 mV
      - -1 dB
-     - 19.54 dB, trim 5
+     - 19.38 dB, trim 5
      - not run
      - not run
    * - 40 mV
      - +1 dB
-     - **21.29 dB**, trim 9
+     - **21.14 dB**, trim 9
      - not run
      - not run
 
 The calibration holds 20 +- 1 dB for pilots from 10 to 160 mV at tt and from 20 to 80 mV at
 the other two corners. The large pilots compress LNA2 and use up the trim range: the search
-ends on trim 15 at 160 mV and tt (18.74 dB at trim 8 against 20.84 dB at 40 mV) and at 80 mV
-and fast_hot (17.98 dB at trim 8 against 18.24 dB), so no larger pilot is supported there. The reference sets the target directly. At tt a reference 1 dB
-high moves the result to 21.29 dB, out of the window, and one 1 dB low to 19.54 dB, so the
-reference must stay less than 1 dB above ten times the pilot's matched pin amplitude.
+ends on trim 15 at 160 mV and tt (18.55 dB at trim 8 against 20.68 dB at 40 mV) and at 80 mV
+and fast_hot (17.95 dB at trim 8 against 18.22 dB), so no larger pilot is supported there. The
+reference sets the target directly. At tt a reference 1 dB high moves the result to 21.14 dB,
+out of the window, and one 1 dB low to 19.38 dB, so the reference must stay less than 1 dB
+above ten times the pilot's matched pin amplitude.
 
 Electrical characteristics
 --------------------------
@@ -269,75 +279,81 @@ unless the row names the model or another run.
      - Limit
    * - Calibrated gain
      - 600 MHz, attenuator code 0, cal bench
-     - 19.53 dB (slow_cold)
-     - 20.43 dB
-     - 20.43 dB (tt)
+     - 19.50 dB (slow_cold)
+     - 20.27 dB
+     - 20.27 dB (tt)
+     - 19 to 21 dB
+   * - Calibrated gain at the ends of the input match
+     - as above, ff at -40 C and 3.45 V, ff at -40 C and 3.15 V, ss at 105 C and 3.15 V
+     - 19.32 dB (ss, 105 C, 3.15 V)
+     -
+     - 20.38 dB (ff, -40 C, 3.45 V)
      - 19 to 21 dB
    * - Calibrated gain under mismatch
      - 8 samples at tt, cal bench
-     - 20.32 dB
+     - 20.26 dB
      -
-     - 20.86 dB
+     - 20.84 dB
      - 19 to 21 dB
    * - Gain before calibration
      - trim 8, cal bench just before the first decision
-     - 18.24 dB (fast_hot)
-     - 20.84 dB
-     - 20.84 dB (tt)
+     - 18.22 dB (fast_hot)
+     - 20.68 dB
+     - 20.68 dB (tt)
      - reported
    * - Trim range above 20 dB
      - trim 15, trim bench (AC)
-     - 1.20 dB (fast_hot)
-     - 4.27 dB
-     - 4.28 dB (slow_cold)
+     - 1.10 dB (fast_hot)
+     - 4.13 dB
+     - 4.25 dB (slow_cold)
      - at least 1.0 dB
    * - Trim range below 20 dB
      - trim 0, trim bench (AC)
-     - 2.73 dB (tt)
-     - 2.73 dB
-     - 4.81 dB (fast_hot)
+     - 2.92 dB (tt)
+     - 2.92 dB
+     - 4.83 dB (fast_hot)
      - at least 1.0 dB
    * - Trim step error
      - largest gap of a step from 0.5 dB, trim bench
      -
-     - 0.122 dB
-     - **0.217 dB** (fast_hot)
+     - 0.120 dB
+     - **0.184 dB** (fast_hot)
      - at most 0.1 dB
    * - Low-gain drop
      - every trim code, trim bench
-     - 8.51 dB (fast_hot)
-     - 9.77 to 9.95 dB
-     - 11.13 dB (slow_cold)
+     - 8.49 dB (fast_hot)
+     - 9.84 to 10.02 dB
+     - 11.19 dB (slow_cold)
      - 8 to 12 dB
    * - Noise figure
      - 600 MHz, calibrated code and neighbours, nf bench (.noise)
-     - 4.11 dB (slow_cold)
-     - 4.68 dB
-     - 5.42 dB (fast_hot)
+     - 4.13 dB (slow_cold)
+     - 4.72 dB
+     - 5.46 dB (fast_hot)
      - at most 5.5 dB
    * - Noise figure, worst in band
      - 170 to 860 MHz, nf bench
-     - 4.47 dB (slow_cold)
-     - 5.00 dB
+     - 4.49 dB (slow_cold)
+     - 5.04 dB
      - 5.82 dB (fast_hot, 170 MHz)
      - reported
    * - S11
      - 170 to 860 MHz, s11 bench
-     - -13.44 dB (tt)
-     - -13.44 dB
-     - -12.17 dB (slow_cold)
+     - -13.41 dB (tt)
+     - -13.41 dB
+     - -12.15 dB (slow_cold)
      - at most -8 dB
    * - IIP3, high gain
      - 400 and 500 MHz tones, calibrated code and neighbours, iip3 bench
-     - -9.77 dBm (fast_hot)
-     - -5.35 dBm
-     - -5.35 dBm (tt)
+     - -9.80 dBm (fast_hot)
+     - -5.44 dBm
+     - -5.44 dBm (tt)
      - at least -10 dBm
    * - IIP3, low gain
      - as above, low-gain mode
-     - **-1.39 dBm** (slow_cold)
-     - 4.77 dBm
-     - 4.77 dBm (tt)
+     - **-1.47 dBm** (slow_cold)
+     - 4.36 dBm
+     - 4.36 dBm (tt)
      - stretch, at least 0 dBm
    * - Attenuator steps 1 to 5
      - 600 MHz, trim 8, extracted attenuator, atten bench
@@ -349,19 +365,19 @@ unless the row names the model or another run.
      - 470 to 750 MHz, trim 8, droop bench
      - 0.30 dB (tt)
      - 0.30 dB
-     - 0.43 dB (fast_hot)
+     - 0.48 dB (fast_hot)
      - stretch, at most 1 dB
    * - Supply power
      - tt, pilot on, trim 8, power bench
      -
-     - 25.2 mW
+     - 24.0 mW
      -
      - at most 30 mW
    * - Phase margin, LNA1 and LNA2
      - every trim code in both modes, stability bench
-     - 63.5 and 67.0 deg (slow_cold)
-     - 63.5 and 74.0 deg
-     - 72.2 and 90.5 deg (fast_hot)
+     - 63.0 deg (tt) and 67.0 deg (slow_cold)
+     - 63.0 and 74.0 deg
+     - 72.2 and 90.6 deg (fast_hot)
      - at least 45 deg
    * - Start-up
      - stage outputs within 5 % of VDD after a 1 us ramp, startup bench
@@ -383,9 +399,9 @@ unless the row names the model or another run.
      - at most 0.35 dB
    * - Model against the transistors
      - gain at 600 MHz over 16 trim codes in both modes, model bench (model and schematic)
-     - 0.122 dB (tt)
-     - 0.122 dB
-     - 0.185 dB (slow_cold)
+     - 0.114 dB (fast_hot)
+     - 0.123 dB
+     - 0.242 dB (slow_cold)
      - at most 0.5 dB
 
 The logic's own figures come from runs with no corner: the self-checking bench around the model
@@ -416,33 +432,33 @@ cal bench scans the detectors and the comparator.
      - fast_hot
      - Worst device
    * - 1 us supply ramps
-     - 1.812 V
+     - 1.843 V
      - 1.861 V
      - 1.850 V
      - LNA2's xflp.xs5 (\|Vgs\|) at slow_cold
    * - 100 us supply ramps
      - 1.800 V
-     - 1.770 V
+     - 1.756 V
      - 1.850 V
      - attenuator devices at VDDD
    * - 0 dBm input
-     - 1.801 V
-     - 1.752 V
-     - 1.881 V
+     - 1.803 V
+     - 1.751 V
+     - 1.882 V
      - LNA2's segment switch xfln.xs5, 170 MHz, trim 0, attenuator code 5
    * - 0 dBm input, LNA1 alone
-     - 1.682 V
-     - 1.752 V
-     - 1.673 V
+     - 1.679 V
+     - 1.750 V
+     - 1.671 V
      - MN4N and MP1P, held by the output clamps
    * - Calibration running
-     - 1.810 V
+     - 1.809 V
      - 1.777 V
      - 1.861 V
      - comparator
 
-Every stress row is met. At ss, -40 C and 3.45 V the 0 dBm input gives 1.868 V on LNA2 and
-1.835 V on LNA1 (crossings below). The worst device of each block over the three corners
+Every stress row is met. At ss, -40 C and 3.45 V the 0 dBm input gives 1.867 V on LNA2 and
+1.843 V on LNA1 (crossings below). The worst device of each block over the three corners
 follows, with the corner where it occurs. xls0 to xls5, xlsl0 to xlsl5 and xlsm are LNA2's
 thirteen level shifters for SEG, SEGL and MODE, and xatt includes the attenuator's own six.
 The bias ladder has no MOS device. The calibration column covers the detectors and the
@@ -481,21 +497,21 @@ Open items
 
 Every row below stands in signoff/pending with its reason.
 
-- The trim step error is 0.217 dB at fast_hot (0.122 at tt, 0.148 at slow_cold) against 0.1 dB.
+- The trim step error is 0.184 dB at fast_hot (0.120 at tt, 0.148 at slow_cold) against 0.1 dB.
   The equal-resistance segment words leave 0.07 to 0.11 dB at one corner, and the gain per ohm
   differs by about 13 % each way over the corners. Three attempts are recorded.
-- The low-gain IIP3 stretch row is missed: -1.39 dBm at slow_cold against 0 dBm.
-- Margins aimed at and not reached, with the rows themselves met: NF 5.42 dB against 5.2 dB,
-  IIP3 -9.77 dBm against -8 dBm, and 0 dBm stress 1.881 V against 1.85 V, all at fast_hot.
-- At the crossings the trim range above 20 dB is 0.66 dB at ff, 105 C, 3.15 V, the low-gain drop
-  falls to 7.83 dB at ff with high resistors and capacitors, and the detector slope to
-  14.6 mV/dB at ss with low ones.
+- The low-gain IIP3 stretch row is missed: -1.47 dBm at slow_cold against 0 dBm.
+- Margins aimed at and not reached, with the rows themselves met: NF 5.46 dB against 5.2 dB,
+  IIP3 -9.80 dBm against -8 dBm, and 0 dBm stress 1.882 V against 1.85 V, all at fast_hot.
+- At the crossings the trim range above 20 dB is 0.54 dB at ff, 105 C, 3.15 V, the low-gain drop
+  falls to 7.96 dB at ff with high resistors and capacitors, and the detector slope to
+  14.6 mV/dB at ss with low ones. At ff, -40 C and 3.45 V the startup bench fails, because the
+  current cap raises VBOT to 0.27 V and LNA2's lower outputs settle 44 mV outside their window.
 - The gain before calibration at slow_cold lies 0.26 dB under the AC gain at trim 8, against the
   0.2 dB aimed at.
-- The level shifter's FOOT and FOOTB nodes have no DC path in the off leg, so at ss and -40 C
-  only leakage holds them.
-- The attenuator block bench's step 5 at fast_hot moves between 5.75 and 6.13 dB with the
-  solver's settings.
+- The attenuator block bench's step 5 at fast_hot moved between 5.75 and 6.13 dB with the
+  solver's settings, and the whole circuit's AC gain by 0.1 to 0.18 dB between solvers, both
+  before the level shifters' FOOT leakers; neither comparison has been rerun.
 - The model misses the transistors at attenuator code 5 by 0.21 dB and follows the LNA's gain
   only for the low-gain IIP3.
 - Well junctions of the schematic blocks are linear capacitors estimated from the kit's diode

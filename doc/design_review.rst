@@ -141,8 +141,8 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
        onsets copy a replica diode on VMID, each replica 12 kohm inside VMID so the clamps start
        0.16 to 0.23 V earlier. The worst LNA1 device at 0 dBm falls to 1.67 V at fast_hot and
        1.68 V at tt (overload bench). S11 moves by 0.19 to 0.31 dB (more than the 0.1 dB
-       aimed at, with over 3.6 dB left to the limit). At ss, -40 C and 3.45 V MN4N reaches
-       1.835 V (doc/crossings.rst).
+       aimed at, with over 3.6 dB left to the limit). At ss, -40 C and 3.45 V MCLN reaches
+       1.843 V (doc/crossings.rst).
      - overload bench, project row lna1_stress_0dbm at every corner; crossings table (ss,
        -40 C, 3.45 V); s11 and nf benches.
    * - FC2
@@ -191,7 +191,7 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
      - LNA2's inverters are 0.8 copies of the first stage's instead of 0.65, so the gain at
        trim 8 lies inside 17.75 to 23.25 dB at every corner (18.44 dB at fast_hot, 20.98 dB at
        tt, trim bench); project rows trim_range_up and trim_range_down at 1.0 dB. At ff, 105 C
-       and 3.15 V the range up is 0.60 dB (*open*, doc/crossings.rst).
+       and 3.15 V the range up is 0.54 dB (*open*, doc/crossings.rst).
      - trim bench at every corner and at the crossings.
    * - FC7
      - The detector difference moved 6.5 mV per dB, so the diode pair's offset alone was
@@ -260,6 +260,12 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
        longer steps them past the rails. At ff and -40 C the comparator's worst device is at
        1.866 V and its lowest node 10.4 mV below VSS (comp bench). A 3 x 3 um MIM on each of
        DP and DN and a 120 kohm clock filter keep them within 25.3 mV of VDDD at slow_cold
-       and 30.9 mV at the low-RC cold crossing, against the project row's 40 mV.
+       and 30.8 mV at the low-RC cold crossing, against the project row's 40 mV.
      - comp bench rows comp_stress, comp_above_vddd and comp_below_vss at every corner and at
        the crossings.
+   * - FC17
+     - Calibrated gain followed the input match: 21.17 dB at ff, -40 C, 3.45 V.
+     - serious
+     - bluvane_lnareg caps the core current at 630 I_ref, I_ref rising as T squared
+       (doc/notes/first-stage-current-cap.rst).
+     - cal rows at both match ends; rails bench.

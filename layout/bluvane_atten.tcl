@@ -82,6 +82,7 @@ device ls_n060 sky130_fd_pr__nfet_01v8 {w 0.6 l 0.15 viagb 100}
 device ls_n1 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 viagb 100}
 device ls_n2 sky130_fd_pr__nfet_01v8 {w 2 l 0.15 viagb 100}
 device ls_n3 sky130_fd_pr__nfet_01v8 {w 3 l 0.15 viagb 100}
+device ls_nlk sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 viagb 100}
 device ls_p084 sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 viagb 100}
 device ls_p2 sky130_fd_pr__pfet_01v8 {w 2 l 0.15 viagb 100}
 device ls_plvt6 sky130_fd_pr__pfet_01v8_lvt {w 6 l 0.35 viagb 100}
@@ -91,8 +92,8 @@ device ls_mim sky130_fd_pr__cap_mim_m3_1 {w 2 l 2}
 # LEVEL SHIFTER
 # One row of NMOS, one row of PMOS turned over, and a channel of M3 tracks between them.
 load lvlshift_tree -silent
-# FOOT and FOOTB float whenever their legs are off, so each lies between a quiet track and its
-# own leg's input. Beside INB, FOOT followed the VDDD ramp to 1.95 V at fast_hot.
+# FOOT and FOOTB are held only weakly while their legs are off (by their leakers, and by nothing
+# while VDDD is down), so each lies between a quiet track and its own leg's input. Beside INB, FOOT followed the VDDD ramp to 1.95 V at fast_hot.
 set tracks {VSS FOOT INF INB FOOTB CASC VMID VQ1 LATCH LATCHB CASCB OUT OUTB VDDD VQ3}
 set track_left -2.0
 set track_right 70.0
@@ -119,6 +120,8 @@ set nmos_row {
     MN2B ls_n3 3 0.15 FOOTB CASCB VMID
     MN5B ls_n060 0.6 0.15 VQ1 LATCHB LATCH
     MN6B ls_n1 1 0.15 VQ1 OUTB LATCHB
+    MLK ls_nlk 0.42 0.5 VMID FOOT INB
+    MLKB ls_nlk 0.42 0.5 VMID FOOTB INF
 }
 set rail_y -3.1
 set index 0

@@ -88,7 +88,8 @@ XMPASSU VTOP GTOP VDD VDD sky130_fd_pr__pfet_01v8 w=6500 l=0.15 nf=650 ad=942.5 
 * While VDD ramps, the pass's gate capacitance to VDD would carry GTOP up with VDD and hold the
 * pass off until the amplifier wakes; VTOP then lagged VDD and snapped up at the ramp's end
 * faster than the lower loop could follow, which kicked VMID. XCGU shares GTOP's coupling so that
-* the pass opens with the ramp; GTOP stays above 0.6 VDD (Vsg at most 1.4 V) with no drive.
+* the pass opens with the ramp. With VDDD off nothing drives GTOP, and the pass then keeps at
+* most 1.44 V of Vsg (ramp bench, slow_cold); twice this capacitor left 1.92 V.
 XCGU GTOP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 ; 3.8 pF, about 0.6 of the pass's gate capacitance
 XCDU VTOP VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33 ; 60 pF
 

@@ -20,6 +20,15 @@ XMN1B FOOTB INB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XMN2B CASCB VMID FOOTB VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 ; matches MN2
 XMP3B CASCB VQ1 LATCHB LATCHB sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6 nf=1 ; matches MP3
 
+* FOOT LEAKERS
+* In a leg that is off, MN1 is off and MN2 cuts off once FOOT nears VMID less a threshold, so
+* only leakage held FOOT: at ss and -40 C less than the simulator's gmin, and the whole
+* circuit's operating point failed in some gain states. Each leaker is on while its leg is off
+* and ties FOOT towards VMID, where it settles near VDDD less a threshold (1.19 V at slow_cold,
+* about where leakage left it). It turns off as its leg turns on and adds no static current.
+XMLK VMID INB FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; narrow and long, a leak path and no load on the leg
+XMLKB VMID INF FOOTB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; matches MLK
+
 * LATCH BETWEEN VQ1 AND VQ3
 * A leg can only pull its latch node down to about VQ1 + |Vtp|, which at slow_cold is close
 * to the trip point of the opposite half. LVT pull-ups turn on from that level, whereas

@@ -188,9 +188,10 @@ The bus change gains about 0.15 dB and the divider costs 0.05 to 0.15 dB of it, 
 slow_cold, where tap 0 has the least gate drive.
 
 ``signoff run signoff/bluvane_atten.toml`` passes: no DRC error in the kit's KLayout deck or
-Magic's full rules, LVS match for ``bluvane_atten`` (205 devices, with the two power-up MIMs of
-each level shifter) and ``bluvane_lvlshift`` (19 devices), the block row at every corner (step
-5 at 6.10 dB at tt, 6.09 dB at slow_cold and 5.75 dB at fast_hot), and the planted fault
+Magic's full rules, LVS match for ``bluvane_atten`` (217 devices, with the two power-up MIMs and
+the two FOOT leakers of each level shifter) and ``bluvane_lvlshift`` (21 devices), the block row
+at every corner (step 5 at 6.10 dB at tt and at slow_cold and 6.13 dB at fast_hot), and the
+planted fault
 (``tests/faults/atten_node0_over_bus.patch``, node 0 run on M5 along the bus) fails the block
 row at every corner (step 5 at 5.36 to 5.49 dB).
 
@@ -220,7 +221,9 @@ every case:
 Steps 1 to 4 move by up to 0.17 dB between settings in the same way. The cause is not found.
 The row is met, but its figure at fast_hot carries about 0.4 dB of numerical uncertainty, and
 the ``atten`` bench on the whole circuit (same corner, same extraction) gives step 5 at
-6.08 dB.
+6.08 dB. Once each level shifter's FOOT nodes had leakers, a DC path in the leg that is off,
+the bench (KLU) gave 6.13 dB at fast_hot (signoff run of the attenuator's configuration); the
+other settings have not been rerun on that extraction.
 
 Points to know
 --------------

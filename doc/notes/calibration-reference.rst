@@ -27,34 +27,47 @@ because LNA2 loads LNA1, most at fast_hot.
      - k at the calibrated code
      - 20 log10(0.5 / k) at the calibrated code
    * - tt
-     - 0.4707
-     - 0.4687 (trim 7)
-     - +0.56 dB
+     - 0.4758
+     - 0.4736 (trim 7)
+     - +0.47 dB
    * - slow_cold
-     - 0.5326
-     - 0.5300 (trim 6)
-     - -0.51 dB
+     - 0.5335
+     - 0.5314 (trim 6)
+     - -0.53 dB
    * - fast_hot
-     - 0.4766
-     - 0.4886 (trim 13)
-     - +0.20 dB
+     - 0.4772
+     - 0.4892 (trim 13)
+     - +0.19 dB
+   * - ff, -40 C, 3.45 V
+     - 0.4771
+     - 0.4850 (trim 12)
+     - +0.26 dB
+   * - ff, -40 C, 3.15 V
+     - 0.4794
+     - 0.4880 (trim 12)
+     - +0.21 dB
+   * - ss, 105 C, 3.15 V
+     - 0.5364
+     - 0.5343 (trim 6)
+     - -0.58 dB
 
-These are from the cal bench on the schematic with the attenuator extracted, in the 50 ns before
-each comparator clock. At slow_cold the first stage's input impedance is higher, so the pins
-carry more than half of the generator voltage. The earlier circuit had k of 0.484, 0.543 and
-0.491 at trim 8, so the match error has moved by about +0.25 dB at every corner since the
-0.34 dB skew was set from it.
+These are from the cal bench of the signoff run of this tree (schematic, attenuator extracted),
+fitted over the 50 ns before the first comparator clock and 150 to 200 ns after done. At
+slow_cold the first stage's input impedance is higher, so the pins carry more than half of the
+generator voltage. The LNA core's current cap (doc/notes/first-stage-current-cap.rst) binds
+where the first stage would run strongest, cold with fast devices and a high supply, and holds
+the match error there near that of the sign-off corners.
 
 Skew
 ----
 
 The skew centres the search's last step on 20 dB, so it is half a step less the mean match error
-at the codes that the search reaches. That mean is +0.05 to +0.08 dB, depending on which code
-fast_hot ends at, and the skew is 0.20 dB (the output detector's coupling cap 10.95 um square
+at the codes that the search reaches. That mean is +0.04 dB over tt, slow_cold and fast_hot
+in the table above, and the skew is 0.20 dB (the output detector's coupling cap 10.95 um square
 against 12 um). The offset bench reads a balance of 0.19 dB with it at tt, a chain balance of
 -0.01 dB (offset bench, tt, schematic).
 
-The match error spreads by 1.07 dB between tt and slow_cold. With steps of about 0.45 dB in
+The match error spreads by 1.00 dB between tt and slow_cold. With steps of about 0.45 dB in
 transient, that leaves about 0.25 dB of margin on each side of the range at those corners for
 any offset that moves the search by one code. The closest decisions at the three corners are
 those below (cal bench, schematic, detector difference 0.5 ns before the comparator clock, about
@@ -86,8 +99,9 @@ those below (cal bench, schematic, detector difference 0.5 ns before the compara
 
 A flip there stays inside the specification's 19 to 21 dB, by 0.11 dB at tt and about 0.06 dB
 at slow_cold. The chain's offset under mismatch is 0.095 dB (1 sigma), so one code either way
-is expected, and two codes are not. A flatter input match over temperature and process is what
-would widen the margin.
+is expected, and two codes are not. The closest decisions above come from the cal bench on the
+circuit before the current cap; the cap binds only at tt there, by a few percent, and the
+calibrated codes are the same on this tree.
 
 Results
 -------
@@ -102,24 +116,25 @@ Results
    * - tt
      - 20.937 dB (trim 8)
      - 20.89 dB
-     - 20.446 dB (trim 7)
+     - 20.272 dB (trim 7)
    * - slow_cold
      - 19.993 dB (trim 6)
      - 19.545 dB
-     - 19.551 dB (trim 6)
+     - 19.503 dB (trim 6)
    * - fast_hot
      - 20.55 dB (trim 14)
      - 20.548 dB
-     - 20.112 dB (trim 13)
+     - 20.066 dB (trim 13)
 
-All from the cal bench on the schematic with the attenuator extracted. The settled column is
-read from the same runs as the first, where the final code had held for 150 ns or more (see the
+All from the cal bench on the schematic with the attenuator extracted; the first two columns
+from the circuit before the current cap, the last from the signoff run of this tree. The settled
+column is read from the same runs as the first, where the final code had held for 150 ns or more (see the
 note on calibration timing).
 
-Under mismatch at tt (the eight fixed-seed samples of the cal_gain_mismatch row, skew 0.20 dB)
-six samples ended at trim 7 with 20.381 to 20.496 dB and two at trim 8 with 20.861 and
-20.882 dB (cal bench, tt, schematic). The samples that end at trim 8 are the
-flip of the closest decision in the table above.
+Under mismatch at tt (the eight fixed-seed samples of the cal_gain_mismatch row, skew 0.20 dB,
+signoff run of this tree) seven samples ended at trim 8 with 20.353 to 20.843 dB and one at trim
+7 with 20.261 dB (cal bench, tt, schematic). Mismatch in bluvane_lnaref and bluvane_lnareg moves
+the cap, and with it the match error, so most samples end one code above the nominal run.
 
 Pilot level and reference phase
 -------------------------------
@@ -152,7 +167,8 @@ parameter (``refphase``, in degrees). The detectors see only amplitudes.
      - 20.446 dB
 
 Each is a cal bench run at tt on the schematic with the attenuator extracted, with the parameter
-moved by ``signoff sim --at``. At 55 mV the stages compress a little more, so trim 8 reads
+moved by ``signoff sim --at``, on the circuit before the current cap; the datasheet's table of
+pilot levels comes from this tree. At 55 mV the stages compress a little more, so trim 8 reads
 20.77 dB before the first decision against 20.86 dB at 40 mV, falls under the threshold and is
 kept. The phase changes nothing that the bench prints to the third decimal.
 

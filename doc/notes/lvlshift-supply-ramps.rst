@@ -106,5 +106,6 @@ The 100 us ramps and the other gain states of the ramp bench were not rerun.
 
 At the other crossings of the specification's ranges (ss at 105 C and 3.15 V, ss at -40 C and
 3.45 V, ff at 105 C and 3.15 V, ss at -40 C with low resistors and capacitors, ff at 105 C
-with high resistors and capacitors) the lvlshift bench gives ramp_state_errors 0, delay_ns
-1.87 to 6.31 and lvlshift_stress_v at most 1.865 V.
+with high resistors and capacitors, and ff at -40 C and 3.45 V) the lvlshift bench gives
+ramp_state_errors 0, delay_ns 1.62 to 4.73 and a switching stress of at most 1.863 V (make
+crossings-blocks, with the FOOT leakers).

@@ -39,8 +39,30 @@ overload bench then ran to its end at slow_cold: 1.752 V for the whole circuit a
 every block's peak required to settle (a stricter rule than the bench's own, see the note on
 the bench's run time).
 
-That result depends on the solver's pivoting, not on the circuit. The fix that belongs in the
-circuit is a DC path for FOOT and FOOTB in bluvane_lvlshift, for example a long res_high_po
-from FOOT to VSS or a leaker that pulls FOOT to VSS whenever the leg is off, sized so that the
-leg still pulls its latch node down at ss and -40 C. Both the schematic shifter and the drawn
-copy in the attenuator need it.
+That result depended on the solver's pivoting, not on the circuit. The fix that belongs in the
+circuit is a DC path for FOOT and FOOTB in bluvane_lvlshift.
+
+Once LNA1 and LNA2 ran on the regulated rails of bluvane_lnareg, the transient operating point
+failed again at slow_cold with KLU (170 MHz, calibrated code, attenuator code 5; true gmin and
+source stepping both failed), and the overload bench stopped there (signoff run of that tree).
+A 1 TOhm shunt from every node to ground (rshunt) did not mend that state. Letting Newton run
+400 iterations before gmin stepping (itl1=400) converged that state but not three others
+(trim 0 at code 0, trim 6 at code 5 and low gain at code 5 at calibrated trim 6; the next
+signoff run), where ngspice fell back to its transient operating point. Comparing operating
+points at gmin 1e-12 and 1e-9 S in one of them again moved every FOOT and FOOTB node by 0.17 V;
+besides them only nodes of the regulator's clamps and the comparator moved by more than 13 mV.
+Nodesets from the calibrated state's operating point did not help either: with them the same
+bench failed in other states (trim 0 and trim 15), because the digital inputs and the shifters'
+latches differ between states.
+
+Fix
+---
+
+Each leg of bluvane_lvlshift has a leaker, a 0.42/0.5 um NMOS from VMID to FOOT gated by the
+other leg's input. It is on while its leg is off, and FOOT settles near VDDD less a threshold
+(1.19 V at slow_cold), about where leakage left it. It turns off as the leg turns on, so it adds
+no static current, and its largest voltage is VMID across it while the leg pulls down. The
+drawn shifters in the attenuator carry the same two devices. With the leakers in a copy of the
+netlist, the four states that had failed converged by true gmin stepping (their decks rerun at
+slow_cold outside the bench), and the overload bench ran to its end at every corner (overload
+bench, schematic with the attenuator extracted and the leakers drawn).

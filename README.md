@@ -15,6 +15,7 @@ is 20 dB at every corner.
             VQ1 VMID VQ3 shifters    shifters        ENVDET(ref) ─┴► COMP ─► CMPOUT
                                                        ▲ REFP/REFN       ▲ CMPCLK
          bluvane_cal (SystemVerilog) ── SEG, SEGL, CMPCLK, DONE ◄── CLK 40 MHz
+ LNAREF (I_ref on VDDD) ──► LNAREG ──► VTOP, VBOT: the rails of LNA1's and LNA2's stacks
 ```
 
 Gain is the differential voltage at the load over that at the input pins.
@@ -30,35 +31,37 @@ row compares the model with the schematic. The worst corner is given first. A ro
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Calibrated gain at 600 MHz (cal_gain) | 19 to 21 dB | 19.53 dB at slow_cold (20.43 at tt, 20.09 at fast_hot; trims 6, 7 and 13) | met |
-| Calibrated gain under mismatch, 8 samples at tt | 19 to 21 dB | 20.32 to 20.86 dB (trims 7 and 8) | met |
+| Calibrated gain at 600 MHz (cal_gain) | 19 to 21 dB | 19.50 dB at slow_cold (20.27 at tt, 20.07 at fast_hot; trims 6, 7 and 13) | met |
+| Calibrated gain at the ends of the input match (project rows) | 19 to 21 dB | 19.32 dB with ss at 105 C, 3.15 V (trim 6); 20.38 and 20.28 dB with ff at -40 C, 3.45 and 3.15 V (trim 12) | met |
+| Calibrated gain under mismatch, 8 samples at tt | 19 to 21 dB | 20.26 to 20.84 dB (trims 7 and 8) | met |
 | Calibration time | at most 48 cycles | 46.5 cycles | met |
-| Gain before trim, trim 8 in transient (reported) | none | 18.24 (fast_hot) to 20.84 dB (tt) | stretch |
-| Noise figure at 600 MHz, maximum gain, worst of the judged codes | at most 5.5 dB | 5.42 dB at fast_hot (4.68 at tt, 4.11 at slow_cold) | met |
-| Noise figure, worst from 170 to 860 MHz (reported) | none | 5.82 dB at fast_hot, at 170 MHz (5.00 at tt, 4.47 at slow_cold) | report |
-| S11, 170 to 860 MHz | at most -8 dB | -12.17 dB at slow_cold (-13.44 at tt, -13.08 at fast_hot) | met |
-| IIP3, maximum gain, worst of the judged codes | at least -10 dBm | -9.77 dBm at fast_hot (code 14; -8.61 to -9.77 over codes 12 to 14), -6.41 at slow_cold, -5.35 at tt | met |
-| IIP3 in low-gain mode (stretch) | at least 0 dBm | -1.39 dBm at slow_cold (4.77 at tt, 1.39 at fast_hot) | stretch, missed |
+| Gain before trim, trim 8 in transient (reported) | none | 18.22 (fast_hot) to 20.68 dB (tt) | stretch |
+| Noise figure at 600 MHz, maximum gain, worst of the judged codes | at most 5.5 dB | 5.46 dB at fast_hot (4.72 at tt, 4.13 at slow_cold) | met |
+| Noise figure, worst from 170 to 860 MHz (reported) | none | 5.82 dB at fast_hot, at 170 MHz (5.04 at tt, 4.49 at slow_cold) | report |
+| S11, 170 to 860 MHz | at most -8 dB | -12.15 dB at slow_cold (-13.41 at tt, -13.04 at fast_hot) | met |
+| IIP3, maximum gain, worst of the judged codes | at least -10 dBm | -9.80 dBm at fast_hot (code 14; -8.64 to -9.80 over codes 12 to 14), -6.46 at slow_cold, -5.44 at tt | met |
+| IIP3 in low-gain mode (stretch) | at least 0 dBm | -1.47 dBm at slow_cold (4.36 at tt, 1.36 at fast_hot) | stretch, missed |
 | Attenuator steps 1 to 5 (extracted) | 6.0 +- 0.5 dB | 5.88 (step 1, slow_cold) to 6.17 dB (step 5, fast_hot) | met |
-| Stress, 1 us ramps | at most 1.89 V | 1.861 V at slow_cold (LNA2's xflp.xs5), 1.850 at fast_hot, 1.812 at tt | met |
-| Stress, 100 us ramps | at most 1.89 V | 1.850 V at fast_hot (1.800 at tt, 1.770 at slow_cold) | met |
-| Stress at 0 dBm | at most 1.89 V | 1.881 V at fast_hot (LNA2's xfln.xs5 at 170 MHz, trim 0, code 5), 1.801 at tt, 1.752 at slow_cold | met |
-| Supply power at tt | at most 30 mW | 25.2 mW | met |
-| Phase margin, LNA1 / LNA2 | at least 45 deg | 63.5 / 67.0 deg at slow_cold (63.5 / 74.0 at tt, 72.2 / 90.5 at fast_hot) | met |
+| Stress, 1 us ramps | at most 1.89 V | 1.861 V at slow_cold (LNA2's xflp.xs5), 1.850 at fast_hot, 1.843 at tt | met |
+| Stress, 100 us ramps | at most 1.89 V | 1.850 V at fast_hot (1.800 at tt, 1.756 at slow_cold) | met |
+| Stress at 0 dBm | at most 1.89 V | 1.882 V at fast_hot (LNA2's xfln.xs5 at 170 MHz, trim 0, code 5), 1.803 at tt, 1.751 at slow_cold | met |
+| Supply power at tt | at most 30 mW | 24.0 mW | met |
+| Phase margin, LNA1 / LNA2 | at least 45 deg | 63.0 / 67.0 deg (LNA1 at tt, LNA2 at slow_cold; 63.6 / 67.0 at slow_cold, 63.0 / 74.0 at tt, 72.2 / 90.6 at fast_hot) | met |
+| Phase margin of the rails' regulators (project rows) | at least 45 deg | 73.3 deg with ff devices at -40 C (93.3 at tt; no unity-gain crossing at slow_cold and fast_hot) | met |
 | Start-up after a 1 us ramp, 5 % windows | at most 5 us | 0.022 us at slow_cold (0.007 to 0.022) | met |
 | Reset test of bluvane_cal | 0 unknown outputs | 0 | met |
-| Gain droop, 470 to 750 MHz (stretch) | at most 1 dB | 0.43 dB at fast_hot (0.30 to 0.43) | stretch, met |
-| LNA1 at 0 dBm (project row) | at most 1.85 V | 1.752 V at slow_cold (1.682 at tt, 1.673 at fast_hot) | met |
-| Stress while calibrating (project row) | at most 1.89 V | 1.861 V at fast_hot (1.778 at slow_cold, 1.810 at tt) | met |
-| Trim range above and below 20 dB (project rows) | at least 1.0 dB | 1.20 dB up at fast_hot; 2.73 dB down at tt | met |
-| Trim steps (project rows) | 0.5 +- 0.1 dB, monotonic | monotonic; largest step error 0.217 dB at fast_hot (0.122 at tt, 0.148 at slow_cold) | pending |
-| Low-gain drop and steps (project rows) | 8 to 12 dB, monotonic | 8.51 to 11.13 dB, smallest low-gain step 0.27 dB | met |
+| Gain droop, 470 to 750 MHz (stretch) | at most 1 dB | 0.48 dB at fast_hot (0.30 to 0.48) | stretch, met |
+| LNA1 at 0 dBm (project row) | at most 1.85 V | 1.750 V at slow_cold (1.679 at tt, 1.671 at fast_hot) | met |
+| Stress while calibrating (project row) | at most 1.89 V | 1.861 V at fast_hot (1.777 at slow_cold, 1.809 at tt) | met |
+| Trim range above and below 20 dB (project rows) | at least 1.0 dB | 1.10 dB up at fast_hot; 2.92 dB down at tt | met |
+| Trim steps (project rows) | 0.5 +- 0.1 dB, monotonic | monotonic; largest step error 0.184 dB at fast_hot (0.120 at tt, 0.148 at slow_cold) | pending |
+| Low-gain drop and steps (project rows) | 8 to 12 dB, monotonic | 8.49 to 11.19 dB, smallest low-gain step 0.27 dB | met |
 | Detector chain offset, 30 samples at tt (project row) | at most 0.35 dB, 3 sigma | 0.322 dB | met |
 | Chain balance and detector rows (project rows) | see signoff/bluvane.toml | balance -0.013 to 0.020 dB, slope 16.2 to 17.2 mV/dB, settling 131 to 169 ns | met |
 | Comparator rows (project rows) | see signoff/bluvane.toml | 0 errors, offset 0.056 mV, stress 1.861 V, 25.2 mV above VDDD and 21.4 mV below VSS at slow_cold | met |
 | Level shifters after supply ramps (project row) | 0 state errors | 0 | met |
-| Attenuator alone, step 5 (signoff/bluvane_atten.toml) | 5.7 to 6.3 dB | 5.75 dB at fast_hot (6.10 at tt, 6.09 at slow_cold); DRC clean, LVS matched, layout fault caught | met |
-| Model against transistors, gain at 600 MHz over 16 trim codes in both modes (model_gain) | at most 0.5 dB | 0.185 dB at slow_cold (0.122 at tt, 0.125 at fast_hot) | met |
+| Attenuator alone, step 5 (signoff/bluvane_atten.toml) | 5.7 to 6.3 dB | 6.10 dB at tt and slow_cold, 6.13 at fast_hot; DRC clean, LVS matched, layout fault caught | met |
+| Model against transistors, gain at 600 MHz over 16 trim codes in both modes (model_gain) | at most 0.5 dB | 0.242 dB at slow_cold (0.123 at tt, 0.114 at fast_hot) | met |
 | Logic bench around the model, failures and longest calibration (no corner) | 0 failures, at most 48 cycles | 0 failures, 46 cycles | met |
 | Standard-cell flow of bluvane_cal on sky130hd (no corner) | 0 violations, no negative slack | 0 violations; setup 13.25 / 14.25 ns, hold 0.374 / 0.156 ns at the slow / fast corner, 5 % derate | met |
 
@@ -75,11 +78,13 @@ the worst device of each block, was written by `make stress-table` from the same
 
 | Block | File | Function |
 |---|---|---|
-| bluvane_lna1 | spice/bluvane_lna1.spice | Stacked self-biased inverters per side, res_high_po feedback, double capacitive cross-coupling; RF input at the stack midpoint, held at VMID through 24 kohm; output clamps on the VMID side of each output, set by replica diodes on VMID |
-| bluvane_lna2 | spice/bluvane_lna2.spice | Second stacked pair, DC-coupled, with a 10 kohm DC path across each inverter; AC-coupled feedback networks held at their quarter points, a high-gain string on SEG and a cut low-gain string on SEGL, every switch with an RF-floating gate of about 30 ns |
+| bluvane_lna1 | spice/bluvane_lna1.spice | Stacked self-biased inverters per side between VTOP and VBOT, res_high_po feedback, double capacitive cross-coupling; RF input at the stack midpoint, held at VMID through 24 kohm; output clamps on the VMID side of each output, set by replica diodes on VMID |
+| bluvane_lna2 | spice/bluvane_lna2.spice | Second stacked pair on VTOP and VBOT, DC-coupled, with a 10 kohm DC path across each inverter; AC-coupled feedback networks held at their quarter points, a high-gain string on SEG and a cut low-gain string on SEGL, every switch with an RF-floating gate of about 30 ns |
 | bluvane_atten | spice/bluvane_atten.spice, layout/bluvane_atten.tcl | Drawn and extracted: two Cx units per side into node 0, five-stage C-2C ladder of MIM units in a common-centroid array with dummies, one-hot tap switches with 28 ns bootstrapped gates (tap 0 switched on 0.2 V below VQ3), shielded output bus, six level shifters |
-| bluvane_lvlshift | spice/bluvane_lvlshift.spice | 0/VDDD logic to VQ1/VQ3, cascodes gated from VMID |
+| bluvane_lvlshift | spice/bluvane_lvlshift.spice | 0/VDDD logic to VQ1/VQ3, cascodes gated from VMID, a leaker on each leg's FOOT node while the leg is off |
 | bluvane_bias | spice/bluvane_bias.spice | Four equal res_high_po segments, each shunted by 2 pF |
+| bluvane_lnaref | spice/bluvane_lnaref.spice | Current reference on VDDD: I_ref = Ip^2 / I0 from a weak-inversion translinear loop, with Ip PTAT and I0 mostly CTAT, so I_ref rises about as T squared (10 uA at 27 C) |
+| bluvane_lnareg | spice/bluvane_lnareg.spice | The LNA core's rails VTOP and VBOT: a replica of the first stage's upper inverter held at VDD/2 by the PMOS pass caps the core at 630 I_ref; a second loop holds the rails' centre at VDD/2 through the NMOS pass; both passes fully on wherever the core runs under the cap |
 | bluvane_envdet | spice/bluvane_envdet.spice | RF gain cell (degenerated NMOS pair, gain about 2.2) ahead of a full-wave detector of two NMOS diodes with a nearly constant-current bleed; `output_detector=1` makes its divider 0.20 dB weaker |
 | bluvane_comp | spice/bluvane_comp.spice | StrongARM latch and NAND SR latch |
 | bluvane_top | xschem/bluvane_top.sch | The blocks above and thirteen level shifters for MODE, SEG and SEGL, one symbol each, netlisted by make |
@@ -104,7 +109,7 @@ prints.
 | `make` | builds the top netlist, the logic and its trim tables, the co-simulated logic, and the attenuator's GDS from layout/bluvane_atten.tcl; it also redraws doc/plots/atten_layout.png from that GDS (layout/plot_layout.py) |
 | `make cal` | builds everything, then runs the whole circuit calibrating itself at typical and prints the calibrated gain |
 | `make test` | builds everything from source, runs the measurement tests, the logic tests and `signoff run` on each configuration in signoff/ (bluvane.toml and bluvane_atten.toml), prints signoff/pending, and ends with `N passed, N failed` |
-| `make crossings` | runs the blocks' short benches at six crossings of the specification's ranges (signoff/crossings/bluvane_crossings.toml), outside CI; doc/crossings.rst records them |
+| `make crossings` | runs the blocks' short benches at six crossings of the specification's ranges and the cal bench at the seven crossings of supply and temperature that no row covers (signoff/crossings/bluvane_crossings.toml), outside CI; doc/crossings.rst records them |
 | `make plots` | redraws the gain, trim, NF, S11 and calibration PNG files in doc/plots from the run folders of the last `signoff run` |
 | `make stress-table` | writes doc/stress_table.rst, the worst device of each block, from the logs of the last `signoff run` |
 | `make flow` | takes bluvane_cal through the standard-cell flow in build/flow |
@@ -142,6 +147,13 @@ Notes on the benches that differ from a textbook setup:
   peak stress is within 1 mV of the one before and no block's own peak still grows by 1 mV a
   period at a rate that would reach the worst figure within another 128 periods; a state still
   moving at 128 periods fails (doc/notes/overload-bench-cost.rst).
+- stability solves the first state's operating point once and gives every AC run its node
+  voltages as nodesets; solved from scratch, each AC run took true gmin stepping at slow_cold
+  and fast_hot. overload lets Newton run 400 iterations before gmin stepping.
+- rails measures the loop gain of the two regulators of bluvane_lnareg by Tian's method at one
+  probe each, at the gates of the PMOS and NMOS pass devices, in the whole circuit, at every corner and
+  at -40 C, where the current cap binds.
+- startup ramps VDD and VDDD together in 1 us, so that bluvane_lnaref starts with the rest.
 - The whole-circuit transients use the KLU solver, which ngspice refuses for noise analysis, so
   nf keeps the default solver.
 - The cal bench drives REFP and REFN from their own 600 MHz sources through 50 ohm a side, at ten
