@@ -11,7 +11,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, "common"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 from deck import DeckError, environment, fail, run, values  # noqa: E402
-from top import circuit, read_table, state  # noqa: E402
+from top import AC_SHUNT, circuit, read_table, state  # noqa: E402
 import modelcheck  # noqa: E402
 import nf  # noqa: E402
 import trimsearch  # noqa: E402
@@ -344,7 +344,7 @@ def transistor_gains(words, low_words, hold):
         body = [circuit(vddd="{vddd}"), "VGP GP SC dc 0 ac 0.5\nVGN SC GN dc 0 ac 0.5\n"]
         if mode:
             body.append(trimsearch.reference_lines(0.5))
-        body += [state(seg_words[8], mode, 0, segl_words[8]), ".control\n"]
+        body += [state(seg_words[8], mode, 0, segl_words[8]), AC_SHUNT, ".control\n"]
         for code in range(16):
             body += ["alterparam seg%d=%d\nalterparam segl%d=%d\n" % (
                 bit, (seg_words[code] >> bit) & 1, bit, (segl_words[code] >> bit) & 1) for bit in range(6)]

@@ -8,7 +8,8 @@ defined in signoff/crossings/bluvane_crossings.toml and run by ``make -k crossin
 attenuator extracted, no mismatch samples), and the cal bench at every crossing of supply and
 temperature with tt, ss and ff devices. VDDD follows VDD to the low or high end of its 3 %
 range. The figures below come from the tree with the LNA core's current cap and the level
-shifters' FOOT leakers.
+shifters' FOOT leakers. The trim rows come from a rerun of the trim bench with the 1 Tohm shunt
+that its AC runs now carry; the other rows' AC runs do not carry it.
 
 .. list-table::
    :header-rows: 1
@@ -129,47 +130,47 @@ Figures outside a row's limit are in bold. The rows are the ones of signoff/bluv
      - ss_low_rc
      - ff_high_rc
    * - Gain at trim 8 (dB)
-     - 20.53
+     - 20.41
      - 21.66
      - 18.58
-     - 17.68
-     - 17.87
-     - 20.06
+     - 17.69
+     - 17.86
+     - 19.97
    * - trim_range_up (dB), at least 1.0
-     - 3.68
+     - 3.52
      - 5.35
-     - 2.02
-     - **0.54**
+     - 2.01
+     - **0.44**
      - 1.76
-     - 2.54
+     - 2.42
    * - trim_range_down (dB), at least 1.0
-     - 3.38
+     - 3.41
      - 2.61
      - 5.20
-     - 5.36
+     - 5.40
      - 6.04
-     - 3.13
+     - 3.19
    * - trim_step_error (dB), at most 0.1
-     - **0.262**
+     - **0.199**
      - **0.195**
-     - **0.134**
-     - **0.198**
-     - **0.203**
-     - **0.347**
+     - **0.136**
+     - **0.176**
+     - **0.202**
+     - **0.293**
    * - low_gain_drop_min (dB), at least 8
-     - 9.80
+     - 9.66
      - 10.64
      - 9.52
-     - 8.66
+     - 8.56
      - 10.45
-     - **7.96**
+     - **7.85**
    * - low_gain_drop_max (dB), at most 12
-     - 10.61
+     - 10.53
      - 10.97
      - 10.00
-     - 9.03
-     - 11.25
-     - 9.26
+     - 8.99
+     - 11.24
+     - 9.18
    * - S11 (dB), at most -8
      - -11.39
      - -13.02
@@ -284,11 +285,12 @@ What the crossings show
   mirrored currents behind the reference's 1 us low-pass have risen, and the rails then step.
   That sets the startup figure at ff_high_rc (3.48 us) and at tt, -40 C, 3.45 V (4.01 us),
   both within the 5 us row.
-- The calibration range is short at ff_hot_low_supply: trim 15 gives 0.54 dB above 20 dB, so
+- The calibration range is short at ff_hot_low_supply: trim 15 gives 0.44 dB above 20 dB, so
   the search still reaches 20 dB (19.91 dB at trim 14) but with less than the 1 dB of range
-  the trim rows ask for. The gain at trim 8 (17.68 dB) lies under the 17.75 to 23.25 dB window,
-  and ss_low_rc (17.87 dB) sits at its low edge.
-- At ff_high_rc the low-gain drop falls to 7.96 dB at one code, under the 8 dB of the low-gain
+  the trim rows ask for. The gain at trim 8 (17.69 dB) lies under the 17.75 to 23.25 dB window,
+  and ss_low_rc (17.86 dB) sits at its low edge. With VTOP and VBOT tied to VDD and VSS in
+  place of the regulator the same AC gives 0.46 dB, so the regulated rails cost 0.02 dB there.
+- At ff_high_rc the low-gain drop falls to 7.85 dB at one code, under the 8 dB of the low-gain
   table's rows.
 - At ss_low_rc the detector slope falls to 14.6 mV/dB. The chain's balance (0.05 dB) and the
   comparator's highest node (30.8 mV above VDDD) are met there.

@@ -503,15 +503,17 @@ Every row below stands in signoff/pending with its reason.
 - The low-gain IIP3 stretch row is missed: -1.47 dBm at slow_cold against 0 dBm.
 - Margins aimed at and not reached, with the rows themselves met: NF 5.46 dB against 5.2 dB,
   IIP3 -9.80 dBm against -8 dBm, and 0 dBm stress 1.882 V against 1.85 V, all at fast_hot.
-- At the crossings the trim range above 20 dB is 0.54 dB at ff, 105 C, 3.15 V, the low-gain drop
-  falls to 7.96 dB at ff with high resistors and capacitors, and the detector slope to
+- At the crossings the trim range above 20 dB is 0.44 dB at ff, 105 C, 3.15 V, the low-gain drop
+  falls to 7.85 dB at ff with high resistors and capacitors, and the detector slope to
   14.6 mV/dB at ss with low ones. At ff, -40 C and 3.45 V the startup bench fails, because the
   current cap raises VBOT to 0.27 V and LNA2's lower outputs settle 44 mV outside their window.
 - The gain before calibration at slow_cold lies 0.26 dB under the AC gain at trim 8, against the
   0.2 dB aimed at.
 - The attenuator block bench's step 5 at fast_hot moved between 5.75 and 6.13 dB with the
-  solver's settings, and the whole circuit's AC gain by 0.1 to 0.18 dB between solvers, both
-  before the level shifters' FOOT leakers; neither comparison has been rerun.
+  solver's settings before the level shifters' FOOT leakers, and that comparison has not been
+  rerun. The whole circuit's AC gain moved by up to 0.15 dB between solvers; the gain runs now
+  carry a 1 Tohm shunt on every node, which makes them agree, but the nf, s11 and stability
+  benches do not.
 - The model misses the transistors at attenuator code 5 by 0.21 dB and follows the LNA's gain
   only for the low-gain IIP3.
 - Well junctions of the schematic blocks are linear capacitors estimated from the kit's diode

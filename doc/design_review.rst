@@ -191,7 +191,7 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
      - LNA2's inverters are 0.8 copies of the first stage's instead of 0.65, so the gain at
        trim 8 lies inside 17.75 to 23.25 dB at every corner (18.44 dB at fast_hot, 20.98 dB at
        tt, trim bench); project rows trim_range_up and trim_range_down at 1.0 dB. At ff, 105 C
-       and 3.15 V the range up is 0.54 dB (*open*, doc/crossings.rst).
+       and 3.15 V the range up is 0.44 dB (*open*, doc/crossings.rst).
      - trim bench at every corner and at the crossings.
    * - FC7
      - The detector difference moved 6.5 mV per dB, so the diode pair's offset alone was

@@ -93,7 +93,8 @@ device ls_mim sky130_fd_pr__cap_mim_m3_1 {w 2 l 2}
 # One row of NMOS, one row of PMOS turned over, and a channel of M3 tracks between them.
 load lvlshift_tree -silent
 # FOOT and FOOTB are held only weakly while their legs are off (by their leakers, and by nothing
-# while VDDD is down), so each lies between a quiet track and its own leg's input. Beside INB, FOOT followed the VDDD ramp to 1.95 V at fast_hot.
+# while VDDD is down), so each lies between a quiet track and its own leg's input. Beside INB,
+# FOOT followed the VDDD ramp to 1.95 V at fast_hot.
 set tracks {VSS FOOT INF INB FOOTB CASC VMID VQ1 LATCH LATCHB CASCB OUT OUTB VDDD VQ3}
 set track_left -2.0
 set track_right 70.0

@@ -76,12 +76,12 @@ def comparator_levels(words, name="search"):
     Runs the common circuit of bench/common under signoff; the caller puts bench/common on the path.
     """
     from deck import run
-    from top import circuit, state
+    from top import AC_SHUNT, circuit, state
 
     if len(words) != CODES:
         raise ValueError("need %d segment words, got %d" % (CODES, len(words)))
     body = [circuit(vddd="{vddd}"), "VGP GP SC dc 0 ac 0.5\nVGN SC GN dc 0 ac 0.5\n", reference_lines(0.5),
-            state(words[8], True, 0), ".control\n"]
+            state(words[8], True, 0), AC_SHUNT, ".control\n"]
     for code, word in enumerate(words):
         body += ["alterparam seg%d=%d\n" % (bit, (word >> bit) & 1) for bit in range(6)]
         body.append("reset\nac lin 1 600e6 600e6\n")

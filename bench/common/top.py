@@ -60,6 +60,13 @@ def state(word, high_gain=True, att_code=0, segl=None):
     return "\n".join(lines) + "\n"
 
 
+# The whole circuit's AC gain at 600 MHz moved by up to 0.15 dB between solvers, and with
+# changes far from the signal path, while every node's operating point stayed within 0.1 mV.
+# 1 Tohm from every node to ground, far below any junction's leakage, makes both solvers and
+# such netlists agree to 0.1 mdB, so every whole-circuit AC run of the gain carries it.
+AC_SHUNT = ".option rshunt=1e12\n"
+
+
 def circuit(vdd="{vdd}", vddd=None):
     """The whole circuit of bench/common/top.sp with VDD, and VDDD where given."""
     with open(os.path.join(ROOT, "bench", "common", "top.sp")) as handle:
@@ -85,7 +92,7 @@ def trim_gains(words, high_gain=True, name=None, low_words=None):
     if len(low_words) != len(words):
         raise DeckError("%d high-gain words and %d low-gain words" % (len(words), len(low_words)))
     body = [circuit(vddd="{vddd}"), "VGP GP SC dc 0 ac 0.5\nVGN SC GN dc 0 ac 0.5\n",
-            state(words[8], high_gain, 0, low_words[8]), ".control\n"]
+            state(words[8], high_gain, 0, low_words[8]), AC_SHUNT, ".control\n"]
     for code, (word, low) in enumerate(zip(words, low_words)):
         for bit in range(6):
             body.append("alterparam seg%d=%d\n" % (bit, (word >> bit) & 1))

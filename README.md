@@ -147,6 +147,10 @@ Notes on the benches that differ from a textbook setup:
   peak stress is within 1 mV of the one before and no block's own peak still grows by 1 mV a
   period at a rate that would reach the worst figure within another 128 periods; a state still
   moving at 128 periods fails (doc/notes/overload-bench-cost.rst).
+- The whole circuit's gain in AC (trim and model benches, and the AC copy of the calibration that
+  nf, iip3 and overload use to find the calibrated code) runs with a 1 Tohm shunt on every
+  node: without it the gain moved by up to 0.15 dB between solvers and with netlist changes far
+  from the signal path, while the operating point did not move.
 - stability solves the first state's operating point once and gives every AC run its node
   voltages as nodesets; solved from scratch, each AC run took true gmin stepping at slow_cold
   and fast_hot. overload lets Newton run 400 iterations before gmin stepping.
