@@ -291,9 +291,9 @@ unless the row names the model or another run.
      - 19 to 21 dB
    * - Calibrated gain under mismatch
      - 8 samples at tt, cal bench
-     - 20.26 dB
+     - 20.13 dB
      -
-     - 20.84 dB
+     - 20.74 dB
      - 19 to 21 dB
    * - Gain before calibration
      - trim 8, cal bench just before the first decision
@@ -303,39 +303,39 @@ unless the row names the model or another run.
      - reported
    * - Trim range above 20 dB
      - trim 15, trim bench (AC)
-     - 1.10 dB (fast_hot)
+     - 1.02 dB (fast_hot)
      - 4.13 dB
      - 4.25 dB (slow_cold)
      - at least 1.0 dB
    * - Trim range below 20 dB
      - trim 0, trim bench (AC)
-     - 2.92 dB (tt)
-     - 2.92 dB
-     - 4.83 dB (fast_hot)
+     - 2.91 dB (tt)
+     - 2.91 dB
+     - 4.86 dB (fast_hot)
      - at least 1.0 dB
    * - Trim step error
      - largest gap of a step from 0.5 dB, trim bench
      -
      - 0.120 dB
-     - **0.184 dB** (fast_hot)
+     - **0.179 dB** (fast_hot)
      - at most 0.1 dB
    * - Low-gain drop
      - every trim code, trim bench
-     - 8.49 dB (fast_hot)
+     - 8.44 dB (fast_hot)
      - 9.84 to 10.02 dB
-     - 11.19 dB (slow_cold)
+     - 11.13 dB (slow_cold)
      - 8 to 12 dB
    * - Noise figure
      - 600 MHz, calibrated code and neighbours, nf bench (.noise)
-     - 4.13 dB (slow_cold)
+     - 4.12 dB (slow_cold)
      - 4.72 dB
-     - 5.46 dB (fast_hot)
+     - 5.42 dB (fast_hot)
      - at most 5.5 dB
    * - Noise figure, worst in band
      - 170 to 860 MHz, nf bench
-     - 4.49 dB (slow_cold)
+     - 4.48 dB (slow_cold)
      - 5.04 dB
-     - 5.82 dB (fast_hot, 170 MHz)
+     - 5.83 dB (fast_hot, 170 MHz)
      - reported
    * - S11
      - 170 to 860 MHz, s11 bench
@@ -365,7 +365,7 @@ unless the row names the model or another run.
      - 470 to 750 MHz, trim 8, droop bench
      - 0.30 dB (tt)
      - 0.30 dB
-     - 0.48 dB (fast_hot)
+     - 0.40 dB (fast_hot)
      - stretch, at most 1 dB
    * - Supply power
      - tt, pilot on, trim 8, power bench
@@ -381,7 +381,7 @@ unless the row names the model or another run.
      - at least 45 deg
    * - Start-up
      - stage outputs within 5 % of VDD after a 1 us ramp, startup bench
-     - 0.007 us (fast_hot)
+     - 0.008 us (fast_hot)
      - 0.014 us
      - 0.022 us (slow_cold)
      - at most 5 us
@@ -399,9 +399,9 @@ unless the row names the model or another run.
      - at most 0.35 dB
    * - Model against the transistors
      - gain at 600 MHz over 16 trim codes in both modes, model bench (model and schematic)
-     - 0.114 dB (fast_hot)
-     - 0.123 dB
-     - 0.242 dB (slow_cold)
+     - 0.112 dB (fast_hot)
+     - 0.128 dB
+     - 0.187 dB (slow_cold)
      - at most 0.5 dB
 
 The logic's own figures come from runs with no corner: the self-checking bench around the model
@@ -433,9 +433,9 @@ cal bench scans the detectors and the comparator.
      - Worst device
    * - 1 us supply ramps
      - 1.843 V
-     - 1.861 V
-     - 1.850 V
-     - LNA2's xflp.xs5 (\|Vgs\|) at slow_cold
+     - 1.873 V
+     - 1.854 V
+     - the FOOT leaker of the attenuator's sixth level shifter (\|Vgs\|, VDDD ramp) at slow_cold
    * - 100 us supply ramps
      - 1.800 V
      - 1.756 V
@@ -497,11 +497,11 @@ Open items
 
 Every row below stands in signoff/pending with its reason.
 
-- The trim step error is 0.184 dB at fast_hot (0.120 at tt, 0.148 at slow_cold) against 0.1 dB.
+- The trim step error is 0.179 dB at fast_hot (0.120 at tt, 0.148 at slow_cold) against 0.1 dB.
   The equal-resistance segment words leave 0.07 to 0.11 dB at one corner, and the gain per ohm
   differs by about 13 % each way over the corners. Three attempts are recorded.
 - The low-gain IIP3 stretch row is missed: -1.47 dBm at slow_cold against 0 dBm.
-- Margins aimed at and not reached, with the rows themselves met: NF 5.46 dB against 5.2 dB,
+- Margins aimed at and not reached, with the rows themselves met: NF 5.42 dB against 5.2 dB,
   IIP3 -9.80 dBm against -8 dBm, and 0 dBm stress 1.882 V against 1.85 V, all at fast_hot.
 - At the crossings the trim range above 20 dB is 0.44 dB at ff, 105 C, 3.15 V, the low-gain drop
   falls to 7.85 dB at ff with high resistors and capacitors, and the detector slope to

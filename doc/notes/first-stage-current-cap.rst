@@ -209,3 +209,7 @@ slow_cold (-1.39 before), S11 -12.15 dB, supply power 24.0 mW at tt (25.2 before
 62.98 and 67.04 degrees, start-up 0.022 us, ramp stress 1.861 V (1 us) and 1.850 V (100 us), and
 the regulators' own loops 93.3 degrees at tt and 73.3 degrees with ff devices at -40 C (rails
 bench; at slow_cold and fast_hot both passes are fully on and no loop reaches unity gain).
+The clean-clone ``.ci/run`` of the tree with the level shifters' FOOT leakers and the shunted
+gain AC runs gave the same calibrated gains, NF 5.418 dB at fast_hot (code 12), 1 us ramp stress
+1.873 V at slow_cold (a FOOT leaker's \|Vgs\| while VDDD ramps) and trim_range_up 1.015 dB at
+fast_hot, where the tree before the cap read 1.20 dB without the shunt.
