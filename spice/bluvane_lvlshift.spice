@@ -24,7 +24,7 @@ XMP3B CASCB VQ1 LATCHB LATCHB sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=
 * In a leg that is off, MN1 is off and MN2 cuts off once FOOT nears VMID less a threshold, so
 * only leakage held FOOT: at ss and -40 C less than the simulator's gmin, and the whole
 * circuit's operating point failed in some gain states. Each leaker is on while its leg is off
-* and ties FOOT towards VMID, where it settles near VDDD less a threshold (1.19 V at slow_cold,
+* and pulls FOOT up from VMID until it reaches VDDD less a threshold (1.19 V at slow_cold,
 * about where leakage left it). It turns off as its leg turns on and adds no static current.
 XMLK VMID INB FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; narrow and long, a leak path and no load on the leg
 XMLKB VMID INF FOOTB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; matches MLK
