@@ -61,7 +61,9 @@ Fix
 Each leg of bluvane_lvlshift has a leaker, a 0.42/0.5 um NMOS from VMID to FOOT gated by the
 other leg's input. It is on while its leg is off, and FOOT settles near VDDD less a threshold
 (1.19 V at slow_cold), about where leakage left it. It turns off as the leg turns on, so it adds
-no static current, and its largest voltage is VMID across it while the leg pulls down. The
+no static current. In steady operation its largest voltage is VMID across it while the leg
+pulls down, but while VDDD ramps with VDD on its \|Vgs\| reached 1.873 V at slow_cold, the worst
+device of the 1 us ramps (ramp bench, .ci/run of this tree). The
 drawn shifters in the attenuator carry the same two devices. With the leakers in a copy of the
 netlist, the four states that had failed converged by true gmin stepping (their decks rerun at
 slow_cold outside the bench), and the overload bench ran to its end at every corner (overload
