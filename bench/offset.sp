@@ -11,12 +11,12 @@ Vq1 q1 0 {vdd/4}
 * side sits on VQ1, also behind 50 ohm, because the calibration compares the voltages at the
 * pins and a higher source impedance would add its own loss to the balance. Its amplitude in dB
 * against the reference follows level_db: held at the bottom of the span, ramped up across it
-* and back down. The span, -0.30 to 1.00 dB, holds the output detector's skew with 0.5 dB
+* and back down. The span, -0.40 to 0.90 dB, holds the output detector's skew with 0.5 dB
 * to spare each way.
 * skew_db is the output detector's designed skew, which the offset is taken from.
 .param amplitude=0.1
-.param skew_db=0.20
-.param centre_db=0.35
+.param skew_db=0.10
+.param centre_db=0.25
 .param span_db=1.3
 .param settle=300n
 .param ramp_time=1000n

@@ -110,8 +110,8 @@ across the pins and a reference tone of ten times that amplitude at REFP/REFN. W
 logic forces high gain and tap 0, loads trim 8 and searches the four trim bits MSB first, 11
 clock cycles a bit. It finishes in 46 cycles and restores the requested mode and tap. The search
 stops on the highest code whose output reads at or below the reference. The output detector's
-divider is 0.20 dB weaker than the reference detector's, half a step less the mean input match
-error at the codes the search reaches, which centres the result within half a step.
+divider is 0.10 dB weaker than the reference detector's, so the result lies within half a step
+under 20 dB plus the input match error and that skew.
 
 The calibration is referred to the real pins, so the first stage's input match enters the
 calibrated gain one for one. bluvane_lnareg therefore caps the current of LNA1's and LNA2's

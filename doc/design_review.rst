@@ -30,8 +30,8 @@ and the test or run that covers it. Rows marked *open* stand in signoff/pending.
        offsets the result can leave the 1 dB window.
      - serious
      - The output detector's input divider is weaker than the reference detector's
-       (``output_detector=1``, 0.20 dB less the match error today), so the result is centred
-       within half a step.
+       (``output_detector=1``, by 0.10 dB), so the result lies within half a step under the
+       threshold.
      - directed logic test with the untrimmed gain swept in 0.05 dB steps; cal bench at every
        corner and under mismatch; tools/trimsearch.py compares the two detectors' drive in AC.
    * - DR3
@@ -168,11 +168,9 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
      - serious
      - REFP and REFN come from their own 600 MHz sources through 50 ohm a side, at ten times
        the pilot's matched pin amplitude, with the phase a parameter. The match error is not
-       one-sided as the plan assumed: at trim 8 the pins carry 0.471, 0.533 and 0.477 of the
-       generator voltage at tt, slow_cold and fast_hot. The output detector's skew is 0.20 dB,
-       half a step less the mean match error at the codes the search reaches, and the
-       calibrated gain at tt is the same at 0 and 90 degrees of reference phase
-       (doc/notes/calibration-reference.rst).
+       one-sided as the plan assumed (doc/notes/calibration-reference.rst). The output
+       detector's skew is 0.10 dB, and the calibrated gain at tt is the same at 0 and 90
+       degrees of reference phase.
      - cal bench at every corner and under mismatch; reference phase at 0, 45 and 90 degrees
        (doc/notes/calibration-reference.rst).
    * - FC5
@@ -269,3 +267,9 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
      - bluvane_lnareg caps the core current at 630 I_ref, I_ref rising as T squared
        (doc/notes/first-stage-current-cap.rst).
      - cal rows at both match ends; rails bench.
+   * - FC18
+     - NF up to 6.02 dB, IIP3 -10.88 dBm at 105 C, 3.15 V.
+     - serious
+     - Cross-coupling 6.3 pF, self-bias 12 kohm, skew 0.10 dB; ss NF and ff IIP3 open
+       (doc/notes/hot-low-supply-noise.rst).
+     - nf, iip3 rows at 105 C, 3.15 V.

@@ -36,7 +36,7 @@ Cw6 SN VSS 2f ; source to degeneration
 .ends
 
 * bluvane_envdet
-* output_detector=1 selects the detector on OUTP/OUTN, whose input divider is 0.20 dB weaker
+* output_detector=1 selects the detector on OUTP/OUTN, whose input divider is 0.10 dB weaker
 * than that of the reference detector (output_detector=0, the default).
 .subckt bluvane_envdet INP INN OUT VDDD VSS output_detector=0
 
@@ -47,12 +47,12 @@ XGAIN INP INN GAINP GAINN VDDD VSS bluvane_rfgain
 
 * INPUT DIVIDERS
 * The lower arm is only the diode and its junctions, with no trim cap. The output detector
-* takes its skew from a smaller coupling cap. The skew is half a trim step less 0.05 dB,
-* because at the calibrated codes the pins carry on average a little less than half the
-* generator voltage, which the reference tone cannot see.
+* takes its skew from a smaller coupling cap. The skew is half a trim step less 0.15 dB,
+* because at the calibrated codes the pins carry on average less than half the generator
+* voltage, which the reference tone cannot see.
 * Bottom plates face the inputs, to keep their parasitic off AP/AN.
-XCCP GAINP AP sky130_fd_pr__cap_mim_m3_1 w={12 - 1.05*output_detector} l={12 - 1.05*output_detector} ; 295 fF, or about 245 fF for a 0.20 dB skew
-XCCN GAINN AN sky130_fd_pr__cap_mim_m3_1 w={12 - 1.05*output_detector} l={12 - 1.05*output_detector} ; matches CCP
+XCCP GAINP AP sky130_fd_pr__cap_mim_m3_1 w={12 - 0.51*output_detector} l={12 - 0.51*output_detector} ; 295 fF, or about 270 fF for a 0.10 dB skew
+XCCN GAINN AN sky130_fd_pr__cap_mim_m3_1 w={12 - 0.51*output_detector} l={12 - 0.51*output_detector} ; matches CCP
 
 * INPUT BIAS
 * AP and AN are fed straight from VDDD, each through a resistor that carries half the bleed.

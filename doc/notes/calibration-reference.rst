@@ -51,7 +51,8 @@ because LNA2 loads LNA1, most at fast_hot.
      - 0.5343 (trim 6)
      - -0.58 dB
 
-These are from the cal bench of the signoff run of this tree (schematic, attenuator extracted),
+These are from the cal bench of the signoff run of the tree with the first stage's 1.6 pF
+cross-coupling (schematic, attenuator extracted),
 fitted over the 50 ns before the first comparator clock and 150 to 200 ns after done. At
 slow_cold the first stage's input impedance is higher, so the pins carry more than half of the
 generator voltage. The LNA core's current cap (doc/notes/first-stage-current-cap.rst) binds
@@ -61,11 +62,15 @@ the match error there near that of the sign-off corners.
 Skew
 ----
 
-The skew centres the search's last step on 20 dB, so it is half a step less the mean match error
-at the codes that the search reaches. That mean is +0.04 dB over tt, slow_cold and fast_hot
-in the table above, and the skew is 0.20 dB (the output detector's coupling cap 10.95 um square
-against 12 um). The offset bench reads a balance of 0.19 dB with it at tt, a chain balance of
--0.01 dB (offset bench, tt, schematic).
+The search ends up to one step under its threshold, so a skew of half a step less the mean
+match error at the codes that the search reaches would centre its last step on 20 dB. That mean
+was +0.04 dB over tt, slow_cold and fast_hot in the table above, for a skew of 0.20 dB. With
+the first stage's cross-coupling at 6.3 pF the AC copy of the search (tools/trimsearch.py)
+puts the threshold 0.42 dB higher at tt, which would call for about -0.2 dB. A skew at or
+under zero would put equal tones at or past the comparator's decision, so the skew is 0.10 dB
+(the output detector's coupling cap 11.49 um square against 12 um) and the threshold lies about
+0.3 dB above centre. The offset bench reads a balance of 0.0875 dB with it at tt, a chain
+balance of -0.0125 dB (offset bench, tt, schematic).
 
 The match error spreads by 1.00 dB between tt and slow_cold. With steps of about 0.45 dB in
 transient, that leaves about 0.25 dB of margin on each side of the range at those corners for

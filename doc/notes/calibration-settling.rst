@@ -94,4 +94,4 @@ threshold in terms of gain is
 
 where k is the share of the generator voltage at the pins. k had fallen since the skew was set
 (see the note on the reference tone and the input match), which put the threshold at about
-20.9 dB at tt. The skew is now 0.20 dB and the results are in that note.
+20.9 dB at tt. The skew was then set to 0.20 dB, and it is 0.10 dB now; the results are in that note.

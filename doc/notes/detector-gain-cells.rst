@@ -16,8 +16,7 @@ about 2.2 from the pins to the cell's outputs at 600 MHz (2.17 at tt in the cal 
 the cell draws about 0.65 mA from VDDD at tt, 1.2 mW for each detector.
 
 The two cells are identical. The output detector keeps its skew in its coupling capacitors
-after the gain cell. The skew is 0.20 dB, half a step less the mean match error of the pins
-(see the note on the reference tone and the input match).
+after the gain cell. The skew is 0.10 dB (see the note on the reference tone and the input match).
 
 Results
 -------
