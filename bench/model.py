@@ -62,7 +62,7 @@ SWITCHES = {
 # The passives are simulated alone at their drawn sizes, so a netlist that departs from these
 # sizes shows up as a gap between the model and the transistors.
 RESISTORS = {
-    "rf1": ("high", 0.35, 11.5),
+    "rf1": ("high", 0.35, 7.5),
     "rd2": ("high", 0.35, 9.5),
     "rh2": ("high", 0.35, 19),
     "rhl": ("high", 0.35, 138),
@@ -83,7 +83,7 @@ RESISTORS = {
     "rseg_lo5": ("generic", 1, 8.4),
 }
 CAPACITORS = {
-    "ccc1": 56,      # LNA1 cross-coupling
+    "ccc1": 48,      # LNA1 cross-coupling
     "cco2": 50,      # LNA2 feedback coupling, each end
     "cx": 12,        # attenuator input unit, one per stage output
     "cser": 12,      # series unit, two per ladder stage

@@ -351,7 +351,7 @@ module bluvane_model (
 
     // Gate of LNA1: the cross-coupling capacitor against the gate capacitance, with rf1 and the
     // gate-drain capacitances (together y_fb) returning the output. The gate follows the opposite
-    // pin by k, near 0.93 rather than the ideal 1, less what the pin device's gate capacitance to its
+    // pin by k, near 0.92 rather than the ideal 1, less what the pin device's gate capacitance to its
     // source and body ties it to its own pin.
     yfr = 1.0 / rf1;
     yfi = w * (cgd[rail] + cgd[pin]);

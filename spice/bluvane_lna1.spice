@@ -17,15 +17,16 @@ CJ1P VTOP VSS 62f ; own n-well on VTOP
 * common-gate input device, isolated p-well on its source so VDD/2 of source-bulk bias does not eat its overdrive
 XMN2P OUTUP GUP INP INP sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=4 ad=5.2 as=5.2 pd=41 ps=41
 CJ2P INP VDD 59f
-* Self-bias. 12 kohm keeps its load and noise small against 1/gm, and with the 6.3 pF
-* cross-coupling below its 80 ns lets the gates follow the rails when the core's regulators
-* take hold after power-up, so that LNA2's outputs stay in their windows.
-XRFUP OUTUP GUP VSS sky130_fd_pr__res_high_po w=0.35 l=11.5
-* Cross-coupling to the other input doubles the input device gm. At 6.3 pF the gates follow
-* the other input by 0.93 to 0.95 at 600 MHz against their gate and Miller capacitance (0.75 to
+* Self-bias. 8 kohm keeps its load and noise small against 1/gm, and with the 4.6 pF
+* cross-coupling below its 40 ns lets the gates follow their trip points when the supply ramps
+* and when the core's regulators take hold, so that LNA2's outputs and switches stay within
+* their windows and ratings.
+XRFUP OUTUP GUP VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
+* Cross-coupling to the other input doubles the input device gm. At 4.6 pF the gates follow
+* the other input by 0.91 to 0.94 at 600 MHz against their gate and Miller capacitance (0.75 to
 * 0.83 at 1.6 pF, tt), which lifts both devices' signal current against the common-source
 * device's noise.
-XCCUP GUP INN sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+XCCUP GUP INN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 
 * LOWER HALF, P SIDE
 * common-gate input device, own n-well on its source
@@ -33,24 +34,24 @@ XMP3P OUTLP GLP INP INP sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=10 ad=13 as=1
 CJ3P INP VSS 62f
 XMN4P OUTLP GLP VBOT VBOT sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=4 ad=5.2 as=5.2 pd=41 ps=41
 CJ4P VBOT VDD 59f ; isolated p-well on VBOT
-XRFLP OUTLP GLP VSS sky130_fd_pr__res_high_po w=0.35 l=11.5
-XCCLP GLP INN sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+XRFLP OUTLP GLP VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
+XCCLP GLP INN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 
 * UPPER HALF, N SIDE
 XMP1N OUTUN GUN VTOP VTOP sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=10 ad=13 as=13 pd=114 ps=114
 CJ1N VTOP VSS 62f
 XMN2N OUTUN GUN INN INN sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=4 ad=5.2 as=5.2 pd=41 ps=41
 CJ2N INN VDD 59f
-XRFUN OUTUN GUN VSS sky130_fd_pr__res_high_po w=0.35 l=11.5
-XCCUN GUN INP sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+XRFUN OUTUN GUN VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
+XCCUN GUN INP sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 
 * LOWER HALF, N SIDE
 XMP3N OUTLN GLN INN INN sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=10 ad=13 as=13 pd=114 ps=114
 CJ3N INN VSS 62f
 XMN4N OUTLN GLN VBOT VBOT sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=4 ad=5.2 as=5.2 pd=41 ps=41
 CJ4N VBOT VDD 59f
-XRFLN OUTLN GLN VSS sky130_fd_pr__res_high_po w=0.35 l=11.5
-XCCLN GLN INP sky130_fd_pr__cap_mim_m3_1 w=56 l=56
+XRFLN OUTLN GLN VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
+XCCLN GLN INP sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 
 * MIDPOINT HOLD
 * 24 kohm to VMID: weak against the 37 ohm input, strong against junction leakage

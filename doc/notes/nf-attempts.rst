@@ -37,3 +37,11 @@ MP1 of the upper ones, and under 5 % in any other device; the 8 kohm load gives 
 lower half carries the NMOS as its common-source device and the PMOS as its common-gate one, so
 its signal gm is smaller and its noise larger than the upper half's. The 5.2 dB aimed at needs a
 first stage whose lower half is rebalanced, with LNA2's copies following it.
+
+Third circuit
+-------------
+
+At 105 C and the low supply the figure rose to 6.02 dB with slow devices. The first stage's
+cross-coupling grew from 1.6 to 6.3 pF and its self-bias fell from 24 to 12 kohm
+(doc/notes/hot-low-supply-noise.rst), and the nf bench now gives 5.049 dB at fast_hot and
+5.665 dB at ss, 105 C, 3.15 V, which stays listed in signoff/pending.
