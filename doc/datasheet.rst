@@ -279,21 +279,21 @@ unless the row names the model or another run.
      - Limit
    * - Calibrated gain
      - 600 MHz, attenuator code 0, cal bench
-     - 19.50 dB (slow_cold)
-     - 20.27 dB
-     - 20.27 dB (tt)
+     - 19.41 dB (slow_cold)
+     - 20.54 dB
+     - 20.54 dB (tt)
      - 19 to 21 dB
    * - Calibrated gain at the ends of the input match
      - as above, ff at -40 C and 3.45 V, ff at -40 C and 3.15 V, ss at 105 C and 3.15 V
-     - 19.32 dB (ss, 105 C, 3.15 V)
+     - 19.50 dB (ss, 105 C, 3.15 V)
      -
-     - 20.38 dB (ff, -40 C, 3.45 V)
+     - 20.71 dB (ff, -40 C, 3.45 V)
      - 19 to 21 dB
    * - Calibrated gain under mismatch
      - 8 samples at tt, cal bench
-     - 20.13 dB
+     - 20.42 dB
      -
-     - 20.74 dB
+     - 20.94 dB
      - 19 to 21 dB
    * - Gain before calibration
      - trim 8, cal bench just before the first decision
@@ -327,9 +327,9 @@ unless the row names the model or another run.
      - 8 to 12 dB
    * - Noise figure
      - 600 MHz, calibrated code and neighbours, nf bench (.noise)
-     - 4.12 dB (slow_cold)
-     - 4.72 dB
-     - 5.42 dB (fast_hot)
+     - 3.97 dB (slow_cold)
+     - 4.53 dB
+     - 5.19 dB (fast_hot); **5.77 dB** with ss at 105 C, 3.15 V
      - at most 5.5 dB
    * - Noise figure, worst in band
      - 170 to 860 MHz, nf bench
@@ -345,9 +345,9 @@ unless the row names the model or another run.
      - at most -8 dB
    * - IIP3, high gain
      - 400 and 500 MHz tones, calibrated code and neighbours, iip3 bench
-     - -9.80 dBm (fast_hot)
-     - -5.44 dBm
-     - -5.44 dBm (tt)
+     - -9.42 dBm (fast_hot); **-10.56 dBm** with ff at 105 C, 3.15 V
+     - -4.92 dBm
+     - -4.92 dBm (tt)
      - at least -10 dBm
    * - IIP3, low gain
      - as above, low-gain mode
@@ -403,6 +403,10 @@ unless the row names the model or another run.
      - 0.128 dB
      - 0.187 dB (slow_cold)
      - at most 0.5 dB
+
+The calibration, NF, IIP3 and S11 rows above come from the clean-clone ``.ci/run`` of the tree
+with LNA1's 4.6 pF cross-coupling and 8 kohm self-bias; the other rows, the pilot table, the
+stress tables, the plots and the crossings were run on the tree before it.
 
 The logic's own figures come from runs with no corner: the self-checking bench around the model
 at tt (logic bench) finds 0 failures and takes at most 46 cycles from start to done, and the
@@ -500,10 +504,13 @@ Every row below stands in signoff/pending with its reason.
 - The trim step error is 0.179 dB at fast_hot (0.120 at tt, 0.148 at slow_cold) against 0.1 dB.
   The equal-resistance segment words leave 0.07 to 0.11 dB at one corner, and the gain per ohm
   differs by about 13 % each way over the corners. Three attempts are recorded.
-- The low-gain IIP3 stretch row is missed: -1.47 dBm at slow_cold against 0 dBm.
-- Margins aimed at and not reached, with the rows themselves met: NF 5.42 dB against 5.2 dB,
-  IIP3 -9.80 dBm against -8 dBm, and 0 dBm stress 1.882 V against 1.85 V, all at fast_hot.
-- At the crossings the trim range above 20 dB is 0.44 dB at ff, 105 C, 3.15 V, the low-gain drop
+- At 105 C and 3.15 V the noise figure is 5.77 dB with ss devices against 5.5 dB, and IIP3
+  -10.56 dBm with ff devices against -10 dBm (doc/notes/hot-low-supply-noise.rst).
+- The low-gain IIP3 stretch row is missed: -1.49 dBm at slow_cold against 0 dBm.
+- Margins aimed at and not reached, with the rows themselves met: NF 5.49 dB at tt, 105 C,
+  3.15 V against 5.2 dB, IIP3 -9.42 dBm against -8 dBm and 0 dBm stress 1.887 V against 1.85 V at
+  fast_hot.
+- At the crossings the low-gain drop
   falls to 7.85 dB at ff with high resistors and capacitors, and the detector slope to
   14.6 mV/dB at ss with low ones. At ff, -40 C and 3.45 V the startup bench fails, because the
   current cap raises VBOT to 0.27 V and LNA2's lower outputs settle 44 mV outside their window.

@@ -270,6 +270,6 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
    * - FC18
      - NF up to 6.02 dB, IIP3 -10.88 dBm at 105 C, 3.15 V.
      - serious
-     - Cross-coupling 6.3 pF, self-bias 12 kohm, skew 0.10 dB; ss NF and ff IIP3 open
+     - Cross-coupling 4.6 pF, self-bias 8 kohm, skew 0.10 dB; ss NF and ff IIP3 open
        (doc/notes/hot-low-supply-noise.rst).
      - nf, iip3 rows at 105 C, 3.15 V.

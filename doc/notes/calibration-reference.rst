@@ -65,8 +65,9 @@ Skew
 The search ends up to one step under its threshold, so a skew of half a step less the mean
 match error at the codes that the search reaches would centre its last step on 20 dB. That mean
 was +0.04 dB over tt, slow_cold and fast_hot in the table above, for a skew of 0.20 dB. With
-the first stage's cross-coupling at 6.3 pF the AC copy of the search (tools/trimsearch.py)
-puts the threshold 0.42 dB higher at tt, which would call for about -0.2 dB. A skew at or
+the first stage's cross-coupling at 4.6 pF and its self-bias at 8 kohm the AC copy of the
+search (tools/trimsearch.py) puts the threshold 0.43 dB higher at tt, which would call for
+about -0.2 dB. A skew at or
 under zero would put equal tones at or past the comparator's decision, so the skew is 0.10 dB
 (the output detector's coupling cap 11.49 um square against 12 um) and the threshold lies about
 0.3 dB above centre. The offset bench reads a balance of 0.0875 dB with it at tt, a chain

@@ -76,13 +76,52 @@ trades better (5.70 dB for +0.14 dB), but the longer NMOS moves the trip points 
 stage's inverters, which LNA2's DC-coupled copies and the cap's replica would have to follow;
 it was not carried further.
 
-The design keeps 6.3 pF (k 0.93 to 0.95 at tt) and lowers the output detector's skew from
-0.20 to 0.10 dB, which takes 0.1 dB off every threshold; equal tones still leave the
-comparator low (envdet bench). The self-bias resistors went from 24 to 12 kohm: with 24 kohm
-and 6.3 pF the gates lagged the rails by 150 ns when the core's regulators take hold after
-power-up, and at tt LNA2's lower outputs dipped to 0.60 V, outside their window, 2.8 us after
-the ramp (startup bench 2.86 us, against 0.024 us with 12 kohm). 12 kohm costs about 0.05 dB
-of NF.
+Two transients bound k and the self-bias time constant. When the supply moves, the pins' common
+mode drags each cross-coupled gate by k times its own move while the inverter's trip point
+moves by about half of it, and the self-bias resistor pulls the gate back only with its time
+constant; a lagging gate swings its inverter's output and LNA2 amplifies that.
+
+- With 6.3 pF and 24 kohm, when the core's regulators take hold after power-up LNA2's lower
+  outputs dipped to 0.60 V at tt, outside their window, 2.8 us after the ramp (startup bench
+  2.86 us; 0.024 us with 12 kohm).
+- With 6.3 pF and 12 kohm, the clean-clone CI run failed stress_ramp_1us at slow_cold: 1.908 V
+  |Vgs| on LNA2's mode switch (xfln.xso) while VDD ramps down with VDDD off, as LNA2's lower
+  outputs fell to 0.06 V under the switch's bootstrapped gate.
+
+One-case runs of that ramp deck (slow_cold, VDD down with VDDD off, trim 8, code 0, the ramp
+bench's own deck with LNA1's lines changed) give the switch's |Vgs|:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cross-coupling
+     - 8 kohm
+     - 12 kohm
+   * - 2.6 pF (36 um)
+     - 1.799 V
+     - 1.842 V
+   * - 3.2 pF (40 um)
+     - 1.820 V
+     - 1.865 V
+   * - 3.9 pF (44 um)
+     - 1.842 V
+     - 1.881 V
+   * - 4.6 pF (48 um)
+     - 1.862 V
+     - 1.893 V
+   * - 6.3 pF (56 um)
+     - not run
+     - 1.908 V
+
+At 6.3 pF, 6 kohm gives 1.865 V.
+
+A lower self-bias resistance loads the first stage's outputs and raises the threshold as well:
+6.3 pF with 6 kohm reads 5.82 dB at ss, 105 C, 3.15 V and +0.54 dB at tt in the study runs,
+against 5.82 dB and +0.43 dB for 4.6 pF with 8 kohm.
+
+The design keeps 4.6 pF and 8 kohm (k 0.91 to 0.94 at 600 MHz, tt) and lowers the output
+detector's skew from 0.20 to 0.10 dB, which takes 0.1 dB off every threshold; equal tones still
+leave the comparator low (envdet bench).
 
 IIP3
 ----
@@ -103,10 +142,17 @@ the output is nearly a fixed output level: the worst neighbour's gain sets the f
    search), above the cal rows' 21 dB. It also draws 26.5 mW at tt (power bench) and moves the
    trim step error at fast_hot to 0.191 dB (trim bench), against the 0.179 dB listed.
 
+4. Kept, 4.6 pF and 8 kohm: the calibration lands on code 13 there, and the worst neighbour
+   (code 14) gives -10.556 dBm, -9.89 dBm at code 13 (iip3 bench, clean-clone CI run).
+
 Results
 -------
 
-With 6.3 pF, 12 kohm and the 0.10 dB skew, the nf bench gives 5.049 dB at fast_hot, 5.278 dB at
-ff, 105 C, 3.15 V, 5.229 dB at tt, 105 C, 3.45 V, 5.405 dB at tt, 105 C, 3.15 V, 5.400 dB at ss,
-105 C, 3.45 V and 5.665 dB at ss, 105 C, 3.15 V, which stays listed in signoff/pending. The cal
-bench gives 20.723 dB at tt and 20.603 to 20.887 dB under mismatch there.
+Clean-clone ``.ci/run`` of this tree (schematic, attenuator extracted): the nf bench gives
+5.186 dB at fast_hot, 5.351 dB at ff, 105 C, 3.15 V, 5.493 dB at tt, 105 C, 3.15 V and 5.772 dB
+at ss, 105 C, 3.15 V (6.022 dB before), which stays listed in signoff/pending; 5.361 dB at tt,
+105 C, 3.45 V comes from an nf bench run outside CI. IIP3 at ff, 105 C, 3.15 V is -10.556 dBm
+(-10.881 dBm before) and stays listed. The cal bench gives 20.541 dB at tt, 20.419 to 20.944 dB
+under mismatch there, 20.709 dB with ff at -40 C and 3.45 V and 19.501 dB with ss at 105 C and
+3.15 V. The 1 us ramps reach 1.873 V at slow_cold and 0 dBm reaches 1.887 V at fast_hot.
+The crossings' block and cal runs (make -k crossings) have not been rerun on this tree.

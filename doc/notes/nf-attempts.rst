@@ -42,6 +42,6 @@ Third circuit
 -------------
 
 At 105 C and the low supply the figure rose to 6.02 dB with slow devices. The first stage's
-cross-coupling grew from 1.6 to 6.3 pF and its self-bias fell from 24 to 12 kohm
-(doc/notes/hot-low-supply-noise.rst), and the nf bench now gives 5.049 dB at fast_hot and
-5.665 dB at ss, 105 C, 3.15 V, which stays listed in signoff/pending.
+cross-coupling grew from 1.6 to 4.6 pF and its self-bias fell from 24 to 8 kohm
+(doc/notes/hot-low-supply-noise.rst), and the nf bench now gives 5.186 dB at fast_hot and
+5.772 dB at ss, 105 C, 3.15 V, which stays listed in signoff/pending.

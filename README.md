@@ -31,20 +31,21 @@ row compares the model with the schematic. The worst corner is given first. A ro
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Calibrated gain at 600 MHz (cal_gain) | 19 to 21 dB | 19.50 dB at slow_cold (20.27 at tt, 20.07 at fast_hot; trims 6, 7 and 13) | met |
-| Calibrated gain at the ends of the input match (project rows) | 19 to 21 dB | 19.32 dB with ss at 105 C, 3.15 V (trim 6); 20.38 and 20.28 dB with ff at -40 C, 3.45 and 3.15 V (trim 12) | met |
-| Calibrated gain under mismatch, 8 samples at tt | 19 to 21 dB | 20.13 to 20.74 dB (trims 7 and 8) | met |
+| Calibrated gain at 600 MHz (cal_gain) | 19 to 21 dB | 19.41 dB at slow_cold (20.54 at tt, 20.45 at fast_hot) | met |
+| Calibrated gain at the ends of the input match (project rows) | 19 to 21 dB | 19.50 dB with ss at 105 C, 3.15 V; 20.71 and 20.62 dB with ff at -40 C, 3.45 and 3.15 V | met |
+| Calibrated gain under mismatch, 8 samples at tt | 19 to 21 dB | 20.42 to 20.94 dB | met |
 | Calibration time | at most 48 cycles | 46.5 cycles | met |
-| Gain before trim, trim 8 in transient (reported) | none | 18.22 (fast_hot) to 20.68 dB (tt) | stretch |
-| Noise figure at 600 MHz, maximum gain, worst of the judged codes | at most 5.5 dB | 5.42 dB at fast_hot (code 12; 4.72 at tt, 4.12 at slow_cold) | met |
-| Noise figure, worst from 170 to 860 MHz (reported) | none | 5.83 dB at fast_hot, at 170 MHz (5.04 at tt, 4.48 at slow_cold) | report |
-| S11, 170 to 860 MHz | at most -8 dB | -12.15 dB at slow_cold (-13.41 at tt, -13.11 at fast_hot) | met |
-| IIP3, maximum gain, worst of the judged codes | at least -10 dBm | -9.80 dBm at fast_hot (code 14; -8.64 to -9.80 over codes 12 to 14), -6.46 at slow_cold, -5.44 at tt | met |
-| IIP3 in low-gain mode (stretch) | at least 0 dBm | -1.47 dBm at slow_cold (4.36 at tt, 1.36 at fast_hot) | stretch, missed |
+| Gain before trim, trim 8 in transient (reported) | none | 19.00 (fast_hot) to 21.35 dB (tt) | stretch |
+| Noise figure at 600 MHz, maximum gain, worst of the judged codes | at most 5.5 dB | 5.19 dB at fast_hot (4.53 at tt, 3.97 at slow_cold) | met |
+| Noise figure, worst from 170 to 860 MHz (reported) | none | 5.43 dB at fast_hot (4.73 at tt, 4.31 at slow_cold) | report |
+| S11, 170 to 860 MHz | at most -8 dB | -12.73 dB at fast_hot (-13.14 at tt, -12.84 at slow_cold) | met |
+| IIP3, maximum gain, worst of the judged codes | at least -10 dBm | -9.42 dBm at fast_hot, -6.37 at slow_cold, -4.92 at tt | met |
+| NF and IIP3 at 105 C, 3.15 V (project rows) | at most 5.5 dB, at least -10 dBm | NF 5.35 dB with ff, 5.49 dB with tt, **5.77 dB** with ss; IIP3 **-10.56 dBm** with ff | pending |
+| IIP3 in low-gain mode (stretch) | at least 0 dBm | -1.49 dBm at slow_cold (4.43 at tt, 1.58 at fast_hot) | stretch, missed |
 | Attenuator steps 1 to 5 (extracted) | 6.0 +- 0.5 dB | 5.88 (step 1, slow_cold) to 6.17 dB (step 5, fast_hot) | met |
-| Stress, 1 us ramps | at most 1.89 V | 1.873 V at slow_cold (the attenuator's FOOT leaker of its sixth shifter, VDDD ramp), 1.854 at fast_hot, 1.843 at tt | met |
+| Stress, 1 us ramps | at most 1.89 V | 1.873 V at slow_cold (the attenuator's FOOT leaker of its sixth shifter, VDDD ramp), 1.867 at fast_hot, 1.845 at tt | met |
 | Stress, 100 us ramps | at most 1.89 V | 1.850 V at fast_hot (1.800 at tt, 1.756 at slow_cold) | met |
-| Stress at 0 dBm | at most 1.89 V | 1.882 V at fast_hot (LNA2's xfln.xs5 at 170 MHz, trim 0, code 5), 1.803 at tt, 1.751 at slow_cold | met |
+| Stress at 0 dBm | at most 1.89 V | 1.887 V at fast_hot (LNA2's xfln.xs5 at 170 MHz, trim 0, code 5), 1.805 at tt, 1.759 at slow_cold | met |
 | Supply power at tt | at most 30 mW | 24.0 mW | met |
 | Phase margin, LNA1 / LNA2 | at least 45 deg | 63.0 / 67.0 deg (LNA1 at tt, LNA2 at slow_cold; 63.6 / 67.0 at slow_cold, 63.0 / 74.0 at tt, 72.2 / 90.6 at fast_hot) | met |
 | Phase margin of the rails' regulators (project rows) | at least 45 deg | 73.3 deg with ff devices at -40 C (93.3 at tt; no unity-gain crossing at slow_cold and fast_hot) | met |
@@ -64,6 +65,10 @@ row compares the model with the schematic. The worst corner is given first. A ro
 | Model against transistors, gain at 600 MHz over 16 trim codes in both modes (model_gain) | at most 0.5 dB | 0.187 dB at slow_cold (0.128 at tt, 0.112 at fast_hot) | met |
 | Logic bench around the model, failures and longest calibration (no corner) | 0 failures, at most 48 cycles | 0 failures, 46 cycles | met |
 | Standard-cell flow of bluvane_cal on sky130hd (no corner) | 0 violations, no negative slack | 0 violations; setup 13.25 / 14.25 ns, hold 0.374 / 0.156 ns at the slow / fast corner, 5 % derate | met |
+
+The calibration, gain before trim, NF, S11, IIP3, ramp and 0 dBm stress rows above come from
+the clean-clone `.ci/run` of the tree with LNA1's 4.6 pF cross-coupling; the other rows, the
+pilot table, the stress table and the plots still carry the figures of the run before it.
 
 The calibrated gain stays within 20 +- 1 dB for pilots from 10 to 160 mV at tt and from 20 to
 80 mV at slow_cold and fast_hot, and moves out of it (21.29 dB) with a reference 1 dB above its
