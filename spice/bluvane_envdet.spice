@@ -47,9 +47,9 @@ XGAIN INP INN GAINP GAINN VDDD VSS bluvane_rfgain
 
 * INPUT DIVIDERS
 * The lower arm is only the diode and its junctions, with no trim cap. The output detector
-* takes its skew from a smaller coupling cap. The skew is half a trim step less 0.15 dB,
-* because at the calibrated codes the pins carry on average less than half the generator
-* voltage, which the reference tone cannot see.
+* takes its skew from a smaller coupling cap. The skew is 0.10 dB: at the calibrated codes the
+* pins carry less than half the generator voltage, which the reference tone cannot see, and a
+* skew at or under zero would leave equal tones at the comparator's decision.
 * Bottom plates face the inputs, to keep their parasitic off AP/AN.
 XCCP GAINP AP sky130_fd_pr__cap_mim_m3_1 w={12 - 0.51*output_detector} l={12 - 0.51*output_detector} ; 295 fF, or about 270 fF for a 0.10 dB skew
 XCCN GAINN AN sky130_fd_pr__cap_mim_m3_1 w={12 - 0.51*output_detector} l={12 - 0.51*output_detector} ; matches CCP

@@ -23,9 +23,8 @@ CJ2P INP VDD 59f
 * their windows and ratings.
 XRFUP OUTUP GUP VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
 * Cross-coupling to the other input doubles the input device gm. At 4.6 pF the gates follow
-* the other input by 0.91 to 0.94 at 600 MHz against their gate and Miller capacitance (0.75 to
-* 0.83 at 1.6 pF, tt), which lifts both devices' signal current against the common-source
-* device's noise.
+* the other input by 0.91 to 0.94 at 600 MHz (tt) against their gate and Miller capacitance,
+* which lifts both devices' signal current against the common-source device's noise.
 XCCUP GUP INN sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 
 * LOWER HALF, P SIDE
