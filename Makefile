@@ -130,7 +130,7 @@ stress-table:
 # doc/crossings.rst records the results.
 CROSSINGS := signoff/crossings/bluvane_crossings.toml
 CROSSING_CORNERS := ss_hot,ss_cold_high_supply,ff_cold,ff_hot_low_supply,ss_low_rc,ff_high_rc
-CROSSING_BENCHES := trim s11 atten startup envdet comp lvlshift offset nf iip3
+CROSSING_BENCHES := trim s11 atten startup envdet comp lvlshift offset nf iip3 reference
 CROSSING_JOBS ?= 8
 # The calibration runs at every crossing of supply and temperature that no row of
 # signoff/bluvane.toml covers.

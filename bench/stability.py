@@ -327,6 +327,34 @@ def worst(margins):
     return name, margins[name]
 
 
+# SINGLE-ENDED LOOPS
+
+SINGLE = (("se", 1),)  # one probe a loop
+
+
+def single_ended(name, loops, sweep):
+    """Margins of the single-ended LOOPS of the whole circuit at the reset trim code.
+
+    Every margin goes to margins.txt in the run folder, in degrees with the unity-gain frequency in MHz;
+    returns the name and value of the smallest.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    cells, top, bench = netlists()
+    words = trim_table()
+    texts, probes = probed(cells, top, bench, loops)
+    copy = os.path.join(folder, name + "_netlist.spice")
+    with open(copy, "w") as handle:
+        handle.write(texts[0] + texts[1])
+    # these loops do not see the trim, so the reset code stands for every state
+    states = [("high_8", parameters(words[8], True), tuple(loops))]
+    margins = simulate(name, copy, texts[2], probes, states, sweep, SINGLE)
+    with open(os.path.join(folder, "margins.txt"), "w") as handle:
+        for key in sorted(margins):
+            value, unity = margins[key]
+            handle.write("%s %.2f %.3f\n" % (" ".join(key), value, (unity or 0.0) / 1e6))
+    return worst({" ".join(key): value for key, (value, _) in margins.items()})
+
+
 # BENCH
 
 def parameters(word, high_gain):

@@ -163,6 +163,9 @@ Notes on the benches that differ from a textbook setup:
 - rails measures the loop gain of the two regulators of bluvane_lnareg by Tian's method at one
   probe each, at the gates of the PMOS and NMOS pass devices, in the whole circuit, at every corner and
   at -40 C, where the current cap binds.
+- reference measures the loop gain of bluvane_lnaref's two loops by Tian's method at one probe
+  each, at the gates of MC3 (the CTAT loop) and MX4 (the flipped follower around MT3), in the whole
+  circuit, at every corner and with each kind of device at -40 C and 3.45 V.
 - startup ramps VDD and VDDD together in 1 us, so that bluvane_lnaref starts with the rest.
 - The whole-circuit transients use the KLU solver, which ngspice refuses for noise analysis, so
   nf keeps the default solver.
