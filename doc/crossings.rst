@@ -8,7 +8,8 @@ defined in signoff/crossings/bluvane_crossings.toml and run by ``make -k crossin
 attenuator extracted, no mismatch samples), and the cal bench at every crossing of supply and
 temperature with tt, ss and ff devices. VDDD follows VDD to the low or high end of its 3 %
 range. The figures below come from the tree with the LNA core's current cap and the level
-shifters' FOOT leakers. The trim rows come from a rerun of the trim bench with the 1 Tohm shunt
+shifters' FOOT leakers; the startup rows and the reference's loop margins come from runs with
+the reference's compensation capacitors. The trim rows come from a rerun of the trim bench with the 1 Tohm shunt
 that its AC runs now carry; the other rows' AC runs do not carry it.
 
 .. list-table::
@@ -95,18 +96,18 @@ gain is 20.27 dB (trim 7, +0.47 dB).
      - 105 C, 3.45 V
    * - ss, high R and C
      - 19.50 dB, trim 6, -0.53 dB *
-     - 20.06 dB, trim 5, +0.04 dB
+     - 20.14 dB, trim 4, +0.45 dB
      - 19.32 dB, trim 6, -0.58 dB *
-     - 20.06 dB, trim 5, -0.00 dB
+     - 20.23 dB, trim 4, +0.41 dB
    * - tt
-     - 20.21 dB, trim 8, +0.12 dB
-     - 20.28 dB, trim 8, +0.17 dB
-     - 19.86 dB, trim 9, -0.21 dB
-     - 20.22 dB, trim 8, +0.23 dB
+     - 20.33 dB, trim 7, +0.58 dB
+     - 20.37 dB, trim 7, +0.62 dB
+     - 20.11 dB, trim 8, +0.25 dB
+     - 20.50 dB, trim 7, +0.70 dB
    * - ff, low R and C
      - 20.28 dB, trim 12, +0.21 dB *
      - 20.38 dB, trim 12, +0.26 dB *
-     - 19.91 dB, trim 14, -0.16 dB
+     - 20.23 dB, trim 13, +0.35 dB
      - 20.07 dB, trim 13, +0.19 dB *
 
 Every crossing lies within 19 to 21 dB. The slow corners at 3.15 V run under the core's current
@@ -198,7 +199,7 @@ Figures outside a row's limit are in bold. The rows are the ones of signoff/bluv
      - **fails**
      - 0.010
      - 0.012
-     - 3.48
+     - 3.30
    * - detector_slope (mV/dB), at least 15
      - 15.5
      - 18.6
@@ -271,19 +272,24 @@ Figures outside a row's limit are in bold. The rows are the ones of signoff/bluv
      - 0
 
 The startup bench also ran at the five calibration-only crossings: 0.019 us at ss, 105 C,
-3.45 V, 0.015 and 4.01 us with tt at -40 C and 3.15 or 3.45 V, and 0.016 and 0.013 us with tt
+3.45 V, 0.015 and 4.07 us with tt at -40 C and 3.15 or 3.45 V, and 0.015 and 0.013 us with tt
 at 105 C.
+
+The reference bench's rows hold at every crossing: the worst loop is the flipped follower, with
+58.8 deg at ff_cold, 61.0 at ss_low_rc, 62.0 at ff_hot_low_supply, 62.5 at ff_high_rc, 63.8 at
+ss_cold_high_supply and 65.0 at ss_hot, and 61.3 to 64.9 deg at the five calibration-only
+crossings (doc/notes/reference-loops.rst).
 
 What the crossings show
 -----------------------
 
-- At ff_cold the startup bench fails: LNA2's lower outputs settle at 1.079 V, outside their
+- At ff_cold the startup bench fails: LNA2's lower outputs settle at 1.087 V, outside their
   window of VDD/4 +- 5 % of VDD (0.69 to 1.035 V). The current cap binds hardest there and
-  raises VBOT to 0.27 V, and those inverters trip at 0.56 of the way from VBOT to VMID. Before
+  raises VBOT to 0.285 V, and those inverters trip at 0.56 of the way from VBOT to VMID. Before
   the cap the same bench read 0.007 us.
 - Where the cap binds, the regulators take hold only 3 to 4.5 us after the ramp, once the
   mirrored currents behind the reference's 1 us low-pass have risen, and the rails then step.
-  That sets the startup figure at ff_high_rc (3.48 us) and at tt, -40 C, 3.45 V (4.01 us),
+  That sets the startup figure at ff_high_rc (3.30 us) and at tt, -40 C, 3.45 V (4.07 us),
   both within the 5 us row.
 - The calibration range is short at ff_hot_low_supply: trim 15 gives 0.44 dB above 20 dB, so
   the search still reaches 20 dB (19.91 dB at trim 14) but with less than the 1 dB of range

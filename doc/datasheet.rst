@@ -379,6 +379,12 @@ unless the row names the model or another run.
      - 63.0 and 74.0 deg
      - 72.2 and 90.6 deg (fast_hot)
      - at least 45 deg
+   * - Phase margin, current reference
+     - CTAT and flipped-follower loops, reference bench
+     - 58.8 deg (ff, -40 C, 3.45 V); 61.7 deg (fast_hot)
+     - 62.8 deg
+     - 63.8 deg (slow_cold)
+     - at least 45 deg
    * - Start-up
      - stage outputs within 5 % of VDD after a 1 us ramp, startup bench
      - 0.008 us (fast_hot)
@@ -513,7 +519,7 @@ Every row below stands in signoff/pending with its reason.
 - At the crossings the low-gain drop
   falls to 7.85 dB at ff with high resistors and capacitors, and the detector slope to
   14.6 mV/dB at ss with low ones. At ff, -40 C and 3.45 V the startup bench fails, because the
-  current cap raises VBOT to 0.27 V and LNA2's lower outputs settle 44 mV outside their window.
+  current cap raises VBOT to 0.285 V and LNA2's lower outputs settle 52 mV outside their window.
 - The gain before calibration at slow_cold lies 0.26 dB under the AC gain at trim 8, against the
   0.2 dB aimed at.
 - The attenuator block bench's step 5 at fast_hot moved between 5.75 and 6.13 dB with the

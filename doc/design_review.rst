@@ -273,3 +273,9 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
      - Cross-coupling 4.6 pF, self-bias 8 kohm, skew 0.10 dB; ss NF and ff IIP3 open
        (doc/notes/hot-low-supply-noise.rst).
      - nf, iip3 rows at 105 C, 3.15 V.
+   * - FC19
+     - The reference's CTAT loop had 1 to 6 deg of phase margin, -6 deg cold; it oscillated.
+     - serious
+     - 2 pF MIM on CD and on XD: 75.8 and 58.8 deg worst over every crossing
+       (doc/notes/reference-loops.rst).
+     - reference bench rows, sign-off corners and cold at 3.45 V.

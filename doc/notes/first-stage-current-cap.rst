@@ -131,15 +131,16 @@ Start-up where the cap binds
 The mirrors behind the reference's 1 us low-pass sit in weak or moderate inversion, so their
 currents reach their final values only several time constants after IREF itself, and the
 regulators take hold 3 to 4.5 us after a 1 us ramp where the cap binds. The rails then step to
-their regulated levels: the startup bench reads 4.01 us with tt devices at -40 C and 3.45 V and
-3.48 us with ff devices at 105 C, 3.45 V and high resistors (make crossings, schematic,
-attenuator extracted), within the 5 us row. With ff devices at -40 C and 3.45 V the cap binds
-hardest, VBOT settles at 0.27 V, and LNA2's lower outputs, which trip at 0.56 of the way from
-VBOT to VMID, settle at 1.079 V, 44 mV outside the bench's window of VDD/4 +- 5 % of VDD, so the
-bench fails there. The window holds only while each rail moves by at most about 0.17 V.
+their regulated levels: the startup bench reads 4.07 us with tt devices at -40 C and 3.45 V and
+3.30 us with ff devices at 105 C, 3.45 V and high resistors (signoff sim of the crossings
+configuration, schematic, attenuator extracted), within the 5 us row. With ff devices at -40 C
+and 3.45 V the cap binds hardest, VBOT settles at 0.285 V, and LNA2's lower outputs, which trip
+at 0.56 of the way from VBOT to VMID, settle at 1.087 V, 52 mV outside the bench's window of
+VDD/4 +- 5 % of VDD, so the bench fails there. The window holds only while each rail moves by at most about 0.17 V.
 
 A cap of 672 I_ref (16 sink units instead of 15) was tried at that corner (startup and cal
-decks rerun with the changed netlist, outside CI): VBOT settled at 0.252 V and LNA2's lower
+decks rerun with the changed netlist, outside CI, while the reference's CTAT loop still
+oscillated and shifted I_ref in the startup bench; doc/notes/reference-loops.rst): VBOT settled at 0.252 V and LNA2's lower
 outputs at 1.068 V, still outside the window, while the calibrated gain rose from 20.38 to
 20.55 dB (trim 12, match error +0.36 dB). The rails move little for a large change of current
 there, so a cap that holds the window would take the calibrated gain at ff and -40 C over

@@ -48,6 +48,7 @@ row compares the model with the schematic. The worst corner is given first. A ro
 | Stress at 0 dBm | at most 1.89 V | 1.887 V at fast_hot (LNA2's xfln.xs5 at 170 MHz, trim 0, code 5), 1.805 at tt, 1.759 at slow_cold | met |
 | Supply power at tt | at most 30 mW | 24.0 mW | met |
 | Phase margin, LNA1 / LNA2 | at least 45 deg | 63.0 / 67.0 deg (LNA1 at tt, LNA2 at slow_cold; 63.6 / 67.0 at slow_cold, 63.0 / 74.0 at tt, 72.2 / 90.6 at fast_hot) | met |
+| Phase margin of the current reference's loops (project rows) | at least 45 deg | 58.8 deg with ff devices at -40 C, 3.45 V (the flipped follower; 61.3 with tt and 63.8 with ss there; 61.7 at fast_hot, 62.8 at tt, 63.8 at slow_cold) | met |
 | Phase margin of the rails' regulators (project rows) | at least 45 deg | 73.3 deg with ff devices at -40 C (93.3 at tt; no unity-gain crossing at slow_cold and fast_hot) | met |
 | Start-up after a 1 us ramp, 5 % windows | at most 5 us | 0.022 us at slow_cold (0.008 to 0.022) | met |
 | Reset test of bluvane_cal | 0 unknown outputs | 0 | met |
