@@ -3,11 +3,7 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-sys.path.insert(0, os.path.join(HERE, "common"))
-sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tools"))
-from deck import DeckError, fail  # noqa: E402
 import stability  # noqa: E402
-from report import MeasureError, figure  # noqa: E402
 
 # LOOPS OF THE CURRENT REFERENCE
 # The CTAT loop (MC2 common source onto CD, MC3 follower back onto CG) opens at MC3's gate; the
@@ -23,14 +19,5 @@ LOOPS = {
 SWEEP = "ac dec 20 1e3 1e10"
 
 
-def main():
-    try:
-        name, value = stability.single_ended("reference", LOOPS, SWEEP)
-        print("worst reference loop: %s, %.1f deg" % (name, value), file=sys.stderr)
-        figure("pm_deg", value)
-    except (DeckError, MeasureError, OSError) as error:
-        fail(str(error))
-
-
 if __name__ == "__main__":
-    main()
+    stability.single_ended_bench("reference", LOOPS, SWEEP, "reference loop")

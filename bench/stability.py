@@ -355,6 +355,16 @@ def single_ended(name, loops, sweep):
     return worst({" ".join(key): value for key, (value, _) in margins.items()})
 
 
+def single_ended_bench(name, loops, sweep, what):
+    """A bench of single-ended loops: prints the worst of them as the figure pm_deg."""
+    try:
+        found, value = single_ended(name, loops, sweep)
+        print("worst %s: %s, %.1f deg" % (what, found, value), file=sys.stderr)
+        figure("pm_deg", value)
+    except (DeckError, MeasureError, OSError) as error:
+        fail(str(error))
+
+
 # BENCH
 
 def parameters(word, high_gain):
