@@ -287,43 +287,43 @@ unless the row names the model or another run.
      - as above, ff at -40 C and 3.45 V, ff at -40 C and 3.15 V, ss at 105 C and 3.15 V
      - 19.50 dB (ss, 105 C, 3.15 V)
      -
-     - 20.71 dB (ff, -40 C, 3.45 V)
+     - 20.67 dB (ff, -40 C, 3.45 V)
      - 19 to 21 dB
    * - Calibrated gain under mismatch
      - 8 samples at tt, cal bench
-     - 20.42 dB
+     - 20.52 dB
      -
-     - 20.94 dB
+     - 20.91 dB
      - 19 to 21 dB
    * - Gain before calibration
      - trim 8, cal bench just before the first decision
-     - 18.22 dB (fast_hot)
-     - 20.68 dB
-     - 20.68 dB (tt)
+     - 19.00 dB (fast_hot)
+     - 21.35 dB
+     - 21.35 dB (tt)
      - reported
    * - Trim range above 20 dB
      - trim 15, trim bench (AC)
-     - 1.02 dB (fast_hot)
-     - 4.13 dB
-     - 4.25 dB (slow_cold)
+     - 1.81 dB (fast_hot)
+     - 4.81 dB
+     - 4.81 dB (tt)
      - at least 1.0 dB
    * - Trim range below 20 dB
      - trim 0, trim bench (AC)
-     - 2.91 dB (tt)
-     - 2.91 dB
-     - 4.86 dB (fast_hot)
+     - 2.23 dB (tt)
+     - 2.23 dB
+     - 4.06 dB (fast_hot)
      - at least 1.0 dB
    * - Trim step error
      - largest gap of a step from 0.5 dB, trim bench
      -
      - 0.120 dB
-     - **0.179 dB** (fast_hot)
+     - **0.176 dB** (fast_hot)
      - at most 0.1 dB
    * - Low-gain drop
      - every trim code, trim bench
      - 8.44 dB (fast_hot)
-     - 9.84 to 10.02 dB
-     - 11.13 dB (slow_cold)
+     - 9.84 to 10.01 dB
+     - 11.11 dB (slow_cold)
      - 8 to 12 dB
    * - Noise figure
      - 600 MHz, calibrated code and neighbours, nf bench (.noise)
@@ -333,15 +333,15 @@ unless the row names the model or another run.
      - at most 5.5 dB
    * - Noise figure, worst in band
      - 170 to 860 MHz, nf bench
-     - 4.48 dB (slow_cold)
-     - 5.04 dB
-     - 5.83 dB (fast_hot, 170 MHz)
+     - 4.31 dB (slow_cold)
+     - 4.73 dB
+     - 5.43 dB (fast_hot)
      - reported
    * - S11
      - 170 to 860 MHz, s11 bench
-     - -13.41 dB (tt)
-     - -13.41 dB
-     - -12.15 dB (slow_cold)
+     - -13.14 dB (tt)
+     - -13.14 dB
+     - -12.73 dB (fast_hot)
      - at most -8 dB
    * - IIP3, high gain
      - 400 and 500 MHz tones, calibrated code and neighbours, iip3 bench
@@ -351,21 +351,21 @@ unless the row names the model or another run.
      - at least -10 dBm
    * - IIP3, low gain
      - as above, low-gain mode
-     - **-1.47 dBm** (slow_cold)
-     - 4.36 dBm
-     - 4.36 dBm (tt)
+     - **-1.49 dBm** (slow_cold)
+     - 4.43 dBm
+     - 4.43 dBm (tt)
      - stretch, at least 0 dBm
    * - Attenuator steps 1 to 5
      - 600 MHz, trim 8, extracted attenuator, atten bench
-     - 5.88 dB (step 1, slow_cold)
+     - 5.87 dB (step 1, slow_cold)
      - 5.97 to 6.09 dB
-     - 6.17 dB (step 5, fast_hot)
+     - 6.16 dB (step 5, fast_hot)
      - 6.0 +- 0.5 dB
    * - Gain droop
      - 470 to 750 MHz, trim 8, droop bench
      - 0.30 dB (tt)
      - 0.30 dB
-     - 0.40 dB (fast_hot)
+     - 0.43 dB (fast_hot)
      - stretch, at most 1 dB
    * - Supply power
      - tt, pilot on, trim 8, power bench
@@ -375,9 +375,9 @@ unless the row names the model or another run.
      - at most 30 mW
    * - Phase margin, LNA1 and LNA2
      - every trim code in both modes, stability bench
-     - 63.0 deg (tt) and 67.0 deg (slow_cold)
-     - 63.0 and 74.0 deg
-     - 72.2 and 90.6 deg (fast_hot)
+     - 64.4 deg (tt) and 68.5 deg (slow_cold)
+     - 64.4 and 74.8 deg
+     - 72.9 and 91.1 deg (fast_hot)
      - at least 45 deg
    * - Phase margin, current reference
      - CTAT and flipped-follower loops, reference bench
@@ -387,7 +387,7 @@ unless the row names the model or another run.
      - at least 45 deg
    * - Start-up
      - stage outputs within 5 % of VDD after a 1 us ramp, startup bench
-     - 0.008 us (fast_hot)
+     - 0.007 us (fast_hot)
      - 0.014 us
      - 0.022 us (slow_cold)
      - at most 5 us
@@ -400,19 +400,19 @@ unless the row names the model or another run.
    * - Detector chain offset
      - 3 sigma of 30 mismatch samples at tt, offset bench
      -
-     - 0.322 dB
+     - 0.293 dB
      -
      - at most 0.35 dB
    * - Model against the transistors
      - gain at 600 MHz over 16 trim codes in both modes, model bench (model and schematic)
-     - 0.112 dB (fast_hot)
-     - 0.128 dB
-     - 0.187 dB (slow_cold)
+     - 0.114 dB (fast_hot)
+     - 0.129 dB
+     - 0.189 dB (slow_cold)
      - at most 0.5 dB
 
-The calibration, NF, IIP3 and S11 rows above come from the clean-clone ``.ci/run`` of the tree
-with LNA1's 4.6 pF cross-coupling and 8 kohm self-bias; the other rows, the pilot table, the
-stress tables, the plots and the crossings were run on the tree before it.
+The rows above come from the clean-clone ``.ci/run`` of the tree with the reference's
+compensation capacitors; the pilot table, the stress tables and the plots were run on earlier
+trees, and the crossings as doc/crossings.rst says.
 
 The logic's own figures come from runs with no corner: the self-checking bench around the model
 at tt (logic bench) finds 0 failures and takes at most 46 cycles from start to done, and the

@@ -140,3 +140,9 @@ fails, as listed in signoff/pending: LNA2's lower outputs now settle at 1.087 V 
 0.285 V, the operating point, where the oscillating reference had left 1.079 V. The ramp bench
 gives 1.873 V at slow_cold, 1.867 V at fast_hot and 1.8445 V at tt on the 1 us ramps, and
 1.850 V at fast_hot on the 100 us ramps.
+
+The calibration meets 19 to 21 dB at the seven crossings that only ``make crossings-cal`` runs
+(20.11 to 20.50 dB, doc/crossings.rst). In the clean-clone ``.ci/run`` of the fixed tree the
+calibrated gain with ff devices at -40 C is 20.67 dB at 3.45 V and 20.61 dB at 3.15 V (20.71
+and 20.62 dB before, with the reference oscillating in the transient), and 20.52 to 20.91 dB
+under mismatch at tt (20.42 to 20.94 dB before).

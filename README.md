@@ -32,8 +32,8 @@ row compares the model with the schematic. The worst corner is given first. A ro
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Calibrated gain at 600 MHz (cal_gain) | 19 to 21 dB | 19.41 dB at slow_cold (20.54 at tt, 20.45 at fast_hot) | met |
-| Calibrated gain at the ends of the input match (project rows) | 19 to 21 dB | 19.50 dB with ss at 105 C, 3.15 V; 20.71 and 20.62 dB with ff at -40 C, 3.45 and 3.15 V | met |
-| Calibrated gain under mismatch, 8 samples at tt | 19 to 21 dB | 20.42 to 20.94 dB | met |
+| Calibrated gain at the ends of the input match (project rows) | 19 to 21 dB | 19.50 dB with ss at 105 C, 3.15 V; 20.67 and 20.61 dB with ff at -40 C, 3.45 and 3.15 V | met |
+| Calibrated gain under mismatch, 8 samples at tt | 19 to 21 dB | 20.52 to 20.91 dB | met |
 | Calibration time | at most 48 cycles | 46.5 cycles | met |
 | Gain before trim, trim 8 in transient (reported) | none | 19.00 (fast_hot) to 21.35 dB (tt) | stretch |
 | Noise figure at 600 MHz, maximum gain, worst of the judged codes | at most 5.5 dB | 5.19 dB at fast_hot (4.53 at tt, 3.97 at slow_cold) | met |
@@ -42,34 +42,34 @@ row compares the model with the schematic. The worst corner is given first. A ro
 | IIP3, maximum gain, worst of the judged codes | at least -10 dBm | -9.42 dBm at fast_hot, -6.37 at slow_cold, -4.92 at tt | met |
 | NF and IIP3 at 105 C, 3.15 V (project rows) | at most 5.5 dB, at least -10 dBm | NF 5.35 dB with ff, 5.49 dB with tt, **5.77 dB** with ss; IIP3 **-10.56 dBm** with ff | pending |
 | IIP3 in low-gain mode (stretch) | at least 0 dBm | -1.49 dBm at slow_cold (4.43 at tt, 1.58 at fast_hot) | stretch, missed |
-| Attenuator steps 1 to 5 (extracted) | 6.0 +- 0.5 dB | 5.88 (step 1, slow_cold) to 6.17 dB (step 5, fast_hot) | met |
+| Attenuator steps 1 to 5 (extracted) | 6.0 +- 0.5 dB | 5.87 (step 1, slow_cold) to 6.16 dB (step 5, fast_hot) | met |
 | Stress, 1 us ramps | at most 1.89 V | 1.873 V at slow_cold (the attenuator's FOOT leaker of its sixth shifter, VDDD ramp), 1.867 at fast_hot, 1.845 at tt | met |
-| Stress, 100 us ramps | at most 1.89 V | 1.850 V at fast_hot (1.800 at tt, 1.756 at slow_cold) | met |
-| Stress at 0 dBm | at most 1.89 V | 1.887 V at fast_hot (LNA2's xfln.xs5 at 170 MHz, trim 0, code 5), 1.805 at tt, 1.759 at slow_cold | met |
+| Stress, 100 us ramps | at most 1.89 V | 1.850 V at fast_hot (1.800 at tt, 1.754 at slow_cold) | met |
+| Stress at 0 dBm | at most 1.89 V | 1.887 V at fast_hot (LNA2's xfln.xs5 at 170 MHz, trim 0, code 5), 1.810 at tt, 1.759 at slow_cold | met |
 | Supply power at tt | at most 30 mW | 24.0 mW | met |
-| Phase margin, LNA1 / LNA2 | at least 45 deg | 63.0 / 67.0 deg (LNA1 at tt, LNA2 at slow_cold; 63.6 / 67.0 at slow_cold, 63.0 / 74.0 at tt, 72.2 / 90.6 at fast_hot) | met |
+| Phase margin, LNA1 / LNA2 | at least 45 deg | 64.4 / 68.5 deg (LNA1 at tt, LNA2 at slow_cold; 64.6 / 68.5 at slow_cold, 64.4 / 74.8 at tt, 72.9 / 91.1 at fast_hot) | met |
 | Phase margin of the current reference's loops (project rows) | at least 45 deg | 58.8 deg with ff devices at -40 C, 3.45 V (the flipped follower; 61.3 with tt and 63.8 with ss there; 61.7 at fast_hot, 62.8 at tt, 63.8 at slow_cold) | met |
-| Phase margin of the rails' regulators (project rows) | at least 45 deg | 73.3 deg with ff devices at -40 C (93.3 at tt; no unity-gain crossing at slow_cold and fast_hot) | met |
-| Start-up after a 1 us ramp, 5 % windows | at most 5 us | 0.022 us at slow_cold (0.008 to 0.022) | met |
+| Phase margin of the rails' regulators (project rows) | at least 45 deg | 73.6 deg with ff devices at -40 C (73.6 with tt at -40 C, 93.3 at tt; no unity-gain crossing at slow_cold and fast_hot) | met |
+| Start-up after a 1 us ramp, 5 % windows | at most 5 us | 0.022 us at slow_cold (0.007 to 0.022) | met |
 | Reset test of bluvane_cal | 0 unknown outputs | 0 | met |
-| Gain droop, 470 to 750 MHz (stretch) | at most 1 dB | 0.40 dB at fast_hot (0.30 to 0.40) | stretch, met |
-| LNA1 at 0 dBm (project row) | at most 1.85 V | 1.750 V at slow_cold (1.679 at tt, 1.671 at fast_hot) | met |
-| Stress while calibrating (project row) | at most 1.89 V | 1.861 V at fast_hot (1.777 at slow_cold, 1.809 at tt) | met |
-| Trim range above and below 20 dB (project rows) | at least 1.0 dB | 1.02 dB up at fast_hot; 2.91 dB down at tt | met |
-| Trim steps (project rows) | 0.5 +- 0.1 dB, monotonic | monotonic; largest step error 0.179 dB at fast_hot (0.120 at tt, 0.148 at slow_cold) | pending |
-| Low-gain drop and steps (project rows) | 8 to 12 dB, monotonic | 8.44 to 11.13 dB, smallest low-gain step 0.29 dB | met |
-| Detector chain offset, 30 samples at tt (project row) | at most 0.35 dB, 3 sigma | 0.322 dB | met |
-| Chain balance and detector rows (project rows) | see signoff/bluvane.toml | balance -0.013 to 0.020 dB, slope 16.2 to 17.2 mV/dB, settling 131 to 169 ns | met |
+| Gain droop, 470 to 750 MHz (stretch) | at most 1 dB | 0.43 dB at fast_hot (0.30 to 0.43) | stretch, met |
+| LNA1 at 0 dBm (project row) | at most 1.85 V | 1.759 V at slow_cold (1.703 at tt, 1.671 at fast_hot) | met |
+| Stress while calibrating (project row) | at most 1.89 V | 1.861 V at fast_hot (1.777 at slow_cold, 1.810 at tt) | met |
+| Trim range above and below 20 dB (project rows) | at least 1.0 dB | 1.81 dB up at fast_hot; 2.23 dB down at tt | met |
+| Trim steps (project rows) | 0.5 +- 0.1 dB, monotonic | monotonic; largest step error 0.176 dB at fast_hot (0.120 at tt, 0.146 at slow_cold) | pending |
+| Low-gain drop and steps (project rows) | 8 to 12 dB, monotonic | 8.44 to 11.11 dB, smallest low-gain step 0.29 dB | met |
+| Detector chain offset, 30 samples at tt (project row) | at most 0.35 dB, 3 sigma | 0.293 dB | met |
+| Chain balance and detector rows (project rows) | see signoff/bluvane.toml | balance -0.013 to 0.020 dB, slope 16.4 to 17.4 mV/dB, settling 131 to 171 ns | met |
 | Comparator rows (project rows) | see signoff/bluvane.toml | 0 errors, offset 0.056 mV, stress 1.861 V, 25.2 mV above VDDD and 21.4 mV below VSS at slow_cold | met |
 | Level shifters after supply ramps (project row) | 0 state errors | 0 | met |
 | Attenuator alone, step 5 (signoff/bluvane_atten.toml) | 5.7 to 6.3 dB | 6.10 dB at tt and slow_cold, 6.13 at fast_hot; DRC clean, LVS matched, layout fault caught | met |
-| Model against transistors, gain at 600 MHz over 16 trim codes in both modes (model_gain) | at most 0.5 dB | 0.187 dB at slow_cold (0.128 at tt, 0.112 at fast_hot) | met |
+| Model against transistors, gain at 600 MHz over 16 trim codes in both modes (model_gain) | at most 0.5 dB | 0.189 dB at slow_cold (0.129 at tt, 0.114 at fast_hot) | met |
 | Logic bench around the model, failures and longest calibration (no corner) | 0 failures, at most 48 cycles | 0 failures, 46 cycles | met |
 | Standard-cell flow of bluvane_cal on sky130hd (no corner) | 0 violations, no negative slack | 0 violations; setup 13.25 / 14.25 ns, hold 0.374 / 0.156 ns at the slow / fast corner, 5 % derate | met |
 
-The calibration, gain before trim, NF, S11, IIP3, ramp and 0 dBm stress rows above come from
-the clean-clone `.ci/run` of the tree with LNA1's 4.6 pF cross-coupling; the other rows, the
-pilot table, the stress table and the plots still carry the figures of the run before it.
+The rows above come from the clean-clone `.ci/run` of the tree with the reference's
+compensation capacitors; the pilot table, the stress table and the plots still carry the
+figures of earlier trees.
 
 The calibrated gain stays within 20 +- 1 dB for pilots from 10 to 160 mV at tt and from 20 to
 80 mV at slow_cold and fast_hot, and moves out of it (21.29 dB) with a reference 1 dB above its
