@@ -27,7 +27,7 @@ XMS3 PD SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.5
 * Ic = Vgs(MC2)/RC, about 3.7 uA, and I0 = 0.15 Ip + 2 Ic
 XMC1 CD PD VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=12 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; Ip/5 bias for MC2
 XMC2 CD CG VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=23.2 as=23.2 pd=162.3 ps=162.3 ; low current density for a steep Vgs slope and CG under 0.55 V
-XCCD CD VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; about 2 pF, dominant pole of the CTAT loop, whose unity gain it holds at 2 to 5 MHz, far under the pole at CG
+XCCD CD VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; about 2 pF, dominant pole of the CTAT loop, whose unity gain it holds at 2 to 5 MHz, under the pole at CG
 XMC3 CQ CD CG VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; follower, LVT for drain room below CQ
 XRC CG VSS VSS sky130_fd_pr__res_high_po w=1 l=375 ; about 120 kohm
 XMC4 CQ CQ VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=12 nf=2 ad=1.087 as=1.087 pd=8.08 ps=8.08 ; W/L 0.6 for 0.45 V of overdrive
@@ -46,7 +46,7 @@ XMX2 XD CQ VDDD VDDD sky130_fd_pr__pfet_01v8_lvt w=15 l=12 nf=4 ad=2.175 as=2.17
 XMT3 XD A2 X X sky130_fd_pr__nfet_01v8 w=320 l=1.5 nf=16 ad=46.4 as=46.4 pd=324.6 ps=324.6 ; matches MT1
 CJX X VDDD 446f ; p-well of MT3 to deep n-well, linear estimate
 XMX4 X XD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W/L 0.5 puts XD near 0.95 V
-XCXD XD VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; about 2 pF, dominant pole of the follower loop, whose unity gain it holds at 2 to 5 MHz, under the pole at X; 3 pF slowed I_ref's start by 0.5 us
+XCXD XD VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; about 2 pF, dominant pole of the follower loop, whose unity gain it holds at 2 to 5 MHz, under the pole at X; 3 pF would slow I_ref's start by 0.5 us
 XMT4 OC X VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=1.5 nf=16 ad=46.4 as=46.4 pd=324.6 ps=324.6 ; matches MT1
 XMT6 OD VCN OC VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; cascode
 
