@@ -8,8 +8,8 @@ defined in signoff/crossings/bluvane_crossings.toml and run by ``make -k crossin
 attenuator extracted, no mismatch samples), and the cal bench at every crossing of supply and
 temperature with tt, ss and ff devices. VDDD follows VDD to the low or high end of its 3 %
 range. The figures below come from the tree with the LNA core's current cap and the level
-shifters' FOOT leakers; the startup rows and the reference's loop margins come from runs with
-the reference's compensation capacitors. The trim rows come from a rerun of the trim bench with the 1 Tohm shunt
+shifters' FOOT leakers; the calibrated gains, the startup rows and the reference's loop margins
+come from runs with the reference's compensation capacitors. The trim rows come from a rerun of the trim bench with the 1 Tohm shunt
 that its AC runs now carry; the other rows' AC runs do not carry it.
 
 .. list-table::
@@ -83,8 +83,9 @@ Calibrated gain at 600 MHz (cal bench) at the twelve crossings of supply and tem
 the trim code where the search ended and the input match error 20 log10(0.5 / k) at that code,
 where k is the share of the generator's pilot across the pins. The cells marked * are rows of
 signoff/bluvane.toml (slow_cold, fast_hot and the three rows at the ends of the input match) and
-come from its signoff run; the others come from ``make crossings-cal``. At tt, 27 C and 3.3 V the
-gain is 20.27 dB (trim 7, +0.47 dB).
+come from its clean-clone ``.ci/run``; the others come from ``make crossings-cal``, both on the
+tree with the reference's compensation capacitors, the match error from the pins' amplitude in
+their cal runs. At tt, 27 C and 3.3 V the gain is 20.54 dB (trim 6, +0.92 dB).
 
 .. list-table::
    :header-rows: 1
@@ -95,9 +96,9 @@ gain is 20.27 dB (trim 7, +0.47 dB).
      - 105 C, 3.15 V
      - 105 C, 3.45 V
    * - ss, high R and C
-     - 19.50 dB, trim 6, -0.53 dB *
+     - 19.41 dB, trim 5, -0.12 dB *
      - 20.14 dB, trim 4, +0.45 dB
-     - 19.32 dB, trim 6, -0.58 dB *
+     - 19.50 dB, trim 5, -0.16 dB *
      - 20.23 dB, trim 4, +0.41 dB
    * - tt
      - 20.33 dB, trim 7, +0.58 dB
@@ -105,13 +106,14 @@ gain is 20.27 dB (trim 7, +0.47 dB).
      - 20.11 dB, trim 8, +0.25 dB
      - 20.50 dB, trim 7, +0.70 dB
    * - ff, low R and C
-     - 20.28 dB, trim 12, +0.21 dB *
-     - 20.38 dB, trim 12, +0.26 dB *
+     - 20.61 dB, trim 11, +0.72 dB *
+     - 20.67 dB, trim 11, +0.76 dB *
      - 20.23 dB, trim 13, +0.35 dB
-     - 20.07 dB, trim 13, +0.19 dB *
+     - 20.45 dB, trim 12, +0.71 dB *
 
 Every crossing lies within 19 to 21 dB. The slow corners at 3.15 V run under the core's current
-cap and keep the largest match error, so ss at 105 C and 3.15 V sets the low end. The search
+cap and have the match error most below zero, so ss at 3.15 V sets the low end (19.41 dB at
+-40 C, 19.50 dB at 105 C). The search
 takes 46.5 cycles everywhere, and the comparator and detectors see at most 1.875 V while it
 runs (ss_cold_high_supply).
 
