@@ -274,8 +274,8 @@ layout, and each names the bench that gives it; rows marked *open* stand in sign
        (doc/notes/hot-low-supply-noise.rst).
      - nf, iip3 rows at 105 C, 3.15 V.
    * - FC19
-     - The reference's CTAT loop had 1 to 6 deg of phase margin, -6 deg cold; it oscillated.
+     - The reference's CTAT loop had 1 to 6 deg of margin, -6 deg cold, and oscillated.
      - serious
-     - 2 pF MIM on CD and on XD: 75.8 and 58.8 deg worst over every crossing
+     - 2 pF MIM on CD and XD: worst 75.8 and 58.8 deg over the crossings
        (doc/notes/reference-loops.rst).
-     - reference bench rows, sign-off corners and cold at 3.45 V.
+     - reference bench rows.

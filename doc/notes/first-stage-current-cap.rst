@@ -136,15 +136,16 @@ their regulated levels: the startup bench reads 4.07 us with tt devices at -40 C
 configuration, schematic, attenuator extracted), within the 5 us row. With ff devices at -40 C
 and 3.45 V the cap binds hardest, VBOT settles at 0.285 V, and LNA2's lower outputs, which trip
 at 0.56 of the way from VBOT to VMID, settle at 1.087 V, 52 mV outside the bench's window of
-VDD/4 +- 5 % of VDD, so the bench fails there. The window holds only while each rail moves by at most about 0.17 V.
+VDD/4 +- 5 % of VDD, so the bench fails there. The window holds only while each rail moves by
+at most about 0.17 V.
 
-A cap of 672 I_ref (16 sink units instead of 15) was tried at that corner (startup and cal
-decks rerun with the changed netlist, outside CI, while the reference's CTAT loop still
-oscillated and shifted I_ref in the startup bench; doc/notes/reference-loops.rst): VBOT settled at 0.252 V and LNA2's lower
-outputs at 1.068 V, still outside the window, while the calibrated gain rose from 20.38 to
-20.55 dB (trim 12, match error +0.36 dB). The rails move little for a large change of current
-there, so a cap that holds the window would take the calibrated gain at ff and -40 C over
-21 dB. The case stands in signoff/pending.
+A cap of 672 I_ref (16 sink units instead of 15) was tried at that corner (startup and cal decks
+rerun with the changed netlist, outside CI, while the reference's CTAT loop still oscillated and
+shifted I_ref in the startup bench; doc/notes/reference-loops.rst): VBOT settled at 0.252 V and
+LNA2's lower outputs at 1.068 V, still outside the window, while the calibrated gain rose from
+20.38 to 20.55 dB (trim 12, match error +0.36 dB). The rails move little for a large change of
+current there, so a cap that holds the window would take the calibrated gain at ff and -40 C
+over 21 dB. The case stands in signoff/pending.
 
 At ff, 105 C and 3.15 V, where the cap does not bind, AC of the whole circuit at trim 15 gives
 20.440 dB with the regulator and 20.464 dB with VTOP and VBOT tied to VDD and VSS in its place
